@@ -1,0 +1,51 @@
+"""Cell generation"""
+
+import shutil
+import tempfile
+from pathlib import Path
+
+from . import devices, lef, static
+from .devices import GenerationError
+from .layout import RowCellBuilder
+
+CELLS = {
+    "DIV2S_X1": static.div2s_x1_plan,
+}
+
+
+def plan_for(name):
+    if name not in CELLS:
+        raise GenerationError(f"unknown cell {name}; known cells: {', '.join(sorted(CELLS))}")
+    return CELLS[name]()
+
+
+def generate(name, out_dir, kit="ihp-sg13g2"):
+    """Write OUT/gds/NAME.gds, OUT/lef/NAME.lef and OUT/lef/dual_latch.lef."""
+    plan = plan_for(name)
+    out_dir = Path(out_dir)
+    gds_path = out_dir / "gds" / f"{name}.gds"
+    lef_path = out_dir / "lef" / f"{name}.lef"
+    site_path = out_dir / "lef" / "dual_latch.lef"
+    for stale in (gds_path, lef_path):
+        stale.unlink(missing_ok=True)
+
+    print(f"dl gen: {name}: devices with Magic")
+    mos = {(d.model, d.w): devices.Mos(d.model, d.w) for d in plan.devices}
+    ties = {kind: devices.Tie(kind, plan.width) for kind in ("psc", "nsc")}
+    paths = devices.build([*mos.values(), *ties.values()], out_dir / "devices", kit)
+
+    print(f"dl gen: {name}: placing and wiring")
+    builder = RowCellBuilder(plan, {key: paths[spec] for key, spec in mos.items()},
+                             {kind: paths[spec] for kind, spec in ties.items()})
+    cell_layout = builder.build()
+
+    with tempfile.TemporaryDirectory(dir=out_dir) as scratch:
+        scratch = Path(scratch)
+        cell_layout.layout.write(str(scratch / gds_path.name))
+        lef.write_cell(scratch / lef_path.name, cell_layout.layout, cell_layout.cell, plan.directions)
+        lef.write_site(scratch / site_path.name)
+        for path in (gds_path, lef_path, site_path):
+            path.parent.mkdir(parents=True, exist_ok=True)
+            shutil.move(str(scratch / path.name), path)
+    print(f"dl gen: {name}: wrote {gds_path} and {lef_path}")
+    return gds_path, lef_path
