@@ -1,0 +1,1 @@
+"""dual-latch divider cells for IHP SG13G2"""

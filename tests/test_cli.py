@@ -1,0 +1,107 @@
+"""dl gen and dl check"""
+
+from pathlib import Path
+
+import pytest
+
+from dual_latch.cli import main
+
+CASES = Path(__file__).parent / "cases"
+
+
+def check(report, *cells):
+    return main(["check", *(cells or ["DIV2S_X1"]), "--drc", "--lvs", "--report", str(report)])
+
+
+def test_check_passes_on_passing_items(capsys):
+    assert check(CASES / "report_pass.json") == 0
+    out = capsys.readouterr().out
+    assert "pass  lvs DIV2S_X1/port_order" in out
+
+
+def test_check_fails_on_failing_item(capsys):
+    assert check(CASES / "report_lvs_fail.json") == 1
+    assert "fail  lvs DIV2S_X1: XN7" in capsys.readouterr().out
+
+
+def test_check_fails_on_missing_report(tmp_path, capsys):
+    assert check(tmp_path / "report.json") == 1
+    assert "no report" in capsys.readouterr().err
+
+
+def test_check_fails_on_garbled_report(capsys):
+    assert check(CASES / "report_garbled.json") == 1
+    assert "unreadable report" in capsys.readouterr().err
+
+
+def test_check_fails_on_cell_with_no_item(capsys):
+    assert check(CASES / "report_other_cell.json") == 1
+    assert "fail  drc DIV2S_X1: no item" in capsys.readouterr().out
+
+
+def test_check_fails_on_missing_check(capsys):
+    assert check(CASES / "report_no_lvs.json") == 1
+    assert "fail  lvs: not in the report" in capsys.readouterr().out
+
+
+def test_check_needs_a_check(capsys):
+    assert main(["check", "DIV2S_X1", "--report", str(CASES / "report_pass.json")]) == 1
+
+
+def test_gen_unknown_cell(tmp_path, capsys):
+    assert main(["gen", "DIV9_X1", "--out", str(tmp_path)]) == 1
+    assert "unknown cell DIV9_X1" in capsys.readouterr().err
+    assert not list(tmp_path.rglob("*.gds")) and not list(tmp_path.rglob("*.lef"))
+
+
+def test_gen_wrong_kit(tmp_path, capsys):
+    assert main(["gen", "DIV2S_X1", "--out", str(tmp_path), "--kit", "nokit"]) == 1
+    assert "kit nokit has no Magic setup" in capsys.readouterr().err
+    assert not list(tmp_path.rglob("*.gds")) and not list(tmp_path.rglob("*.lef"))
+
+
+def test_gen_without_magic(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert main(["gen", "DIV2S_X1", "--out", str(tmp_path)]) == 1
+    assert "magic is not on PATH" in capsys.readouterr().err
+    assert not list(tmp_path.rglob("*.gds"))
+
+
+def test_gen_without_pdk_root(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert main(["gen", "DIV2S_X1", "--out", str(tmp_path)]) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+def test_gen_failing_magic_leaves_nothing(tmp_path, monkeypatch, capsys):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "magic").write_text("#!/bin/sh\nexit 3\n")
+    (fake / "magic").chmod(0o755)
+    monkeypatch.setenv("PATH", str(fake))
+    out = tmp_path / "out"
+    assert main(["gen", "DIV2S_X1", "--out", str(out)]) == 1
+    assert "Magic exited with 3" in capsys.readouterr().err
+    assert not list(out.rglob("*.gds")) and not list(out.rglob("*.lef"))
+
+
+def test_gen_magic_without_gds(tmp_path, monkeypatch, capsys):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "magic").write_text("#!/bin/sh\nexit 0\n")
+    (fake / "magic").chmod(0o755)
+    monkeypatch.setenv("PATH", str(fake))
+    out = tmp_path / "out"
+    assert main(["gen", "DIV2S_X1", "--out", str(out)]) == 1
+    assert "Magic wrote no GDS" in capsys.readouterr().err
+    assert not list(out.rglob("*.gds")) and not list(out.rglob("*.lef"))
+
+
+def test_gen_writes_one_flat_cell(tmp_path):
+    import klayout.db as db
+    assert main(["gen", "DIV2S_X1", "--out", str(tmp_path)]) == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "DIV2S_X1.gds"))
+    assert [cell.name for cell in layout.each_cell()] == ["DIV2S_X1"]
+    assert (tmp_path / "lef" / "DIV2S_X1.lef").read_text().count("MACRO DIV2S_X1") == 1
+    assert "SITE DLSite" in (tmp_path / "lef" / "dual_latch.lef").read_text()
