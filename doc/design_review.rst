@@ -1,0 +1,180 @@
+Design review
+=============
+
+The plan and the specification were reviewed once before any design work, with
+concrete cases worked from the kit's models. The table keeps each finding, its fix,
+and the test or run that covers it. Where the part is not built yet, the last column
+names the step of the plan that brings the cover, and signoff/pending lists it.
+
+.. list-table:: Findings on the plan
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CML clock placed one gate-source voltage below the data levels. At ss the stack
+       carries 5.6 uA of 400 uA and the swing is 4 mV.
+     - high
+     - The clock levels equal the data levels (VDD and VDD - 0.3 V), so Q and Q_N of
+       one block drive the next block's clock directly.
+     - Not built yet (step 8). A DC run at ss before layout, and the rows cml_*_swing
+       and cml_*_tail_vds.
+   * - 2
+     - CML swing at ss falls to about 200 mV with IBIAS referred to VDD and the stack
+       short of headroom.
+     - high
+     - IBIAS from a fixed reference across an rppd resistor. Pairs at 50 uA/um or less,
+       sized at ss first, with a tail drain-source voltage of 0.12 V or more.
+     - Not built yet (step 8). ``signoff sim --schematic`` of cml_ka and cml_nka at ss
+       before layout, and the rows cml_*_swing and cml_*_tail_vds.
+   * - 3
+     - A correct DIV2CML_KA would swing 350 mV, over the 345 mV limit, and the step
+       had two readings.
+     - high
+     - Both blocks are designed for 300 mV peak. ka_step_mv is the drop of Q's high
+       level in the hold phase (about 43 mV).
+     - Not built yet (step 8). Rows cml_ka_swing and cml_ka_step, and a test of the
+       measurement just under 25 mV.
+   * - 4
+     - The keep-alive cut could not be caught by the max-only current row.
+     - medium
+     - One fault entry with ``fails = "spec:cml_ka_step"``.
+     - Not built yet (step 8). The faults check on the keep-alive patch.
+   * - 5
+     - Ratios to a kit figure from the same code cancel a shared factor of 2.
+     - high
+     - The kit flop has its own bench, pinned in the anchor setup by narrow rows.
+       Cell rows are absolute per corner. The post script finds its window from the
+       saved output edges.
+     - Not built yet (step 4). Rows kit_anchor_*, and a unit test of the post script
+       on a 10 fF hand case (14.4 fJ per cycle within 3%).
+   * - 6
+     - Signed figures meeting a lone max only by being negative fail.
+     - high
+     - Two-sided rows for the energy checks and the NKA step.
+     - Rows *_energy_check and cml_nka_step are two-sided in the locked specification.
+       Tests just past each bound come with the benches (steps 4 and 8).
+   * - 7
+     - ``dl char`` overwrote the committed views, so rebuilt compared a file with
+       itself.
+     - medium
+     - ``dl char`` writes build/. ``make views`` copies for commit and CI never runs it.
+     - The rebuilt check on lef/ runs in every ``make test`` now. lib/ and cells/*.v join
+       it with ``dl char`` (step 2), with a planted stale Liberty.
+   * - 8
+     - The CML logic check drives CLK = CLK_N with IBIAS open.
+     - medium
+     - ``legal = "CLK ^ CLK_N"``, VDD-relative levels and a bias fixture.
+     - Not built yet (step 8). The logic check of both CML blocks.
+   * - 9
+     - CI overran 60 minutes on 2 cores.
+     - high
+     - 5 by 5 grids, 6-step searches, the kit flop bisected once per corner, fmin from
+       clock stops. Every stage timed on 2 cores.
+     - Stage times of the CI run in doc/ci.rst, measured again as stages are added.
+   * - 10
+     - The TSPC fmin row at 200 MHz could not fail.
+     - medium
+     - fmin from the hold time, row at 5 MHz or less at ss.
+     - Not built yet (step 5). Rows div2t_x*_fmin and a hand estimate of node charge
+       over leakage.
+   * - 11
+     - DIV23_X1's divide-by-3 energy compared unlike cycles.
+     - medium
+     - Energy in divide-by-2, fmax the lower of the two modes.
+     - Not built yet (step 6). Rows div23_x1_energy_*.
+   * - 12
+     - Area limits left too little room for unshared diffusion.
+     - medium
+     - Binding limits from a device-pitch estimate, stretch rows for the smaller areas.
+     - Row div2s_x1_area passes in every ``signoff run``. DIV2S_X1 is 43.5 um2 by its
+       boundary with unshared diffusion.
+   * - 13
+     - Work items far over three hours, and faults due before the Liberty they need.
+     - medium
+     - Finer order of work, the faults come with the Liberty.
+     - The issue sizes. The DIV2S_X1 faults are listed in signoff/pending until the
+       Liberty exists.
+
+The review also noted that the power-grid step resolves double-height rows only
+because CoreSite sorts before DLSite, which the routed block's LVS will prove
+(step 3), and that the DIV2T dynamic nodes hold for about 1 us at ss, which sets the
+fmin row.
+
+Findings of later work
+----------------------
+
+.. list-table:: Findings while building
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Tie contacts placed by Magic at its own pitch met the kit's tie contacts above
+       and below at partial overlaps, which the deck reads as contact bars (CntB.a1,
+       CntB.b) and as Cont spacing errors.
+     - high
+     - One contact a site at x = 0.24 + 0.48 k, as in the kit's cells, so contacts of
+       abutting rows coincide.
+     - The abutment check of every ``signoff run``.
+   * - 15
+     - The kit's Magic PMOS generator draws pSD 0.30 um past the channel, across the
+       NWell tie strip under the VDD rail.
+     - high
+     - The generator's pSD and NWell are dropped and the template's bands are drawn.
+       PMOS gates end 0.30 um inside the band (pSD.i).
+     - The drc check of every ``signoff run``.
+   * - 16
+     - signoff judges the area rows on the layout's bounding box (49.9 um2 for
+       DIV2S_X1, with the well overhang and the outer rail halves), while the kit's
+       52.6 um2 for sg13g2_dfrbp_1 is its placement area.
+     - low
+     - None needed yet, the binding row passes either way. The cell's placement area
+       (43.5 um2) is reported beside signoff's figure.
+     - README results.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan raised three cases. None of the parts they concern is
+built yet, so each rule is carried in signoff/pending until its part comes.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Liberty limits CLK only by pulse widths measured with the other phase long, so
+       timing analysis accepts a clock whose period the feedback cannot follow.
+     - high
+     - Characterise a minimum CLK period by continuous toggling for every row cell at
+       each corner, write it as min_period, compare it with 1/fmax and time it in the
+       block.
+     - Not built yet (step 2). Pending row plan:case:min_period.
+   * - 18
+     - The CML benches leave Q and Q_N open, so rate, swing and levels miss the load of
+       the next block.
+     - high
+     - Load Q and Q_N with a second extracted identical block, measure with that load
+       and count a rate only where the second block divides too.
+     - Not built yet (step 8). Pending row plan:case:cml_bench_load.
+   * - 19
+     - One clock stop tests one of the four hold cases of a TSPC divider, and may pick
+       the one that never loses its state.
+     - medium
+     - Stop CLK low and high with Q low and high, restart to confirm the state, and
+       take fmin from the shortest hold.
+     - Not built yet (step 5). Pending row plan:case:tspc_hold_four_stops.

@@ -1,0 +1,99 @@
+# dual-latch
+
+dual-latch is a library of frequency-divider cells for the IHP SG13G2 kit at 1.2 V,
+made for the feedback divider chain of a PLL at the least energy per output cycle.
+Its core is the static divide-by-2 of the paper "A 75 GHz Current Mode Logic Static
+Frequency Divider Realized in a Commercially Available InP Process" (Section II):
+two D-latches clocked 180 degrees apart, with the second latch's output fed back
+inverted to the first. The cells are re-sized for the kit's low-voltage MOS devices,
+drawn from Python source and proven after extraction. The measure is the kit's own
+divider, sg13g2_dfrbp_1 wired as a toggle.
+
+## Cells
+
+| Cell | Circuit | Ports | State |
+|---|---|---|---|
+| DIV2S_X1 | static latch pair in CMOS with transmission-gate latches, clocked keepers and an internal clock inverter | CLK in; Q, Q_N out | drawn, drawn checks and logic pass |
+| DIV2T_X1, DIV2SR_X1, DIV23_X1, DIV2S_X2, DIV2T_X2 | TSPC, reset, divide-by-2/3 and X2 variants | | not built yet |
+| DIV2CML_NKA, DIV2CML_KA | MOS CML blocks without and with keep-alive current | | not built yet |
+
+Q toggles on each rising edge of CLK. DIV2S_X1 has no reset and starts in an unknown
+state, which the Verilog model takes as state 0. signoff/pending lists every part of
+the plan that is not built yet.
+
+In DIV2S_X1 the first latch is transparent while CLK is low and the second while CLK
+is high. Each latch is a transmission gate into an inverter, held by a clocked
+inverter while its gate is shut. Q is the second latch's inverter output, and a
+separate inverter makes Q_N, which feeds the first latch. The cell is 12 sites wide
+(5.76 um by 7.56 um) and has 20 transistors. The schematic is cells/DIV2S_X1.spice.
+
+## What you need
+
+- The IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
+- Magic, Netgen, KLayout and ngspice on `PATH`.
+- Python 3.10 or newer. The make targets make a virtual environment in `.venv` and
+  install the package with its one registry dependency, the klayout module.
+- `signoff`, the project's sign-off command. The project does not write or wrap its
+  checks. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until then the
+  run ends in SIGNOFF OPEN with every failing item listed in signoff/pending.
+
+## The two commands
+
+| Command | What it does |
+|---|---|
+| `make` | the main job: sets up `.venv`, generates every cell into build/ and runs `signoff run signoff/dual-latch.toml`, then prints signoff/pending |
+| `make test` | the tests: unit tests, every cell generated from source, `signoff run` whole, and the pending list |
+
+CI runs `bash .ci/run`, which checks that the tools are there and calls `make test`.
+`make views` copies the built LEF to lef/ for commit. CI never runs it, so the
+rebuilt check compares what is committed with what CI has just built.
+
+## The dl command
+
+| Command | What it does |
+|---|---|
+| `dl gen CELL... --out build/` | draws the devices with the kit's Magic generators, places and wires them with klayout.db, and writes build/gds/CELL.gds (flat, one top cell), build/lef/CELL.lef and build/lef/dual_latch.lef (the site). An unknown cell, a missing Magic or kit, or a Magic run that fails stops it with one error line and no GDS or LEF |
+| `dl check CELL... --drc --lvs` | runs `signoff run signoff/dual-latch.toml --only drc,lvs` and prints the named cells' items. A missing or unreadable report, a cell with no item or a failing item gives a non-zero exit. `--report FILE` reads a report without running signoff |
+
+`--kit` names the kit under `$PDK_ROOT` for `dl gen` (default `ihp-sg13g2`).
+
+The kit's KLayout DRC deck runs through signoff, so `dl check --drc` delivers the
+kit's DRC. Signoff's LVS is Magic extraction matched by Netgen. The kit's KLayout LVS
+script is not run by the project, because the project writes no second runner for a
+check that signoff makes.
+
+## Results
+
+The figures below come from `signoff run signoff/dual-latch.toml` at commit
+COMMIT_DRAWN on this machine.
+
+| Check | DIV2S_X1 |
+|---|---|
+| drc (kit's KLayout deck) | pass, no violation |
+| abutment (itself in every flip, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_dfrbp_1) | pass, 15 side-by-side junctions in 6 rows |
+| lvs (Magic and Netgen) | pass, 20 devices and 5 ports match |
+| pex | pass, 14.7 fF of wiring capacitance |
+| lef | pass |
+| original | pass, differs from all 168 kit cells |
+| logic (Verilog against the extracted netlist at tt and ss) | pass |
+| rebuilt (lef/) | pass |
+
+| Figure | DIV2S_X1 | sg13g2_dfrbp_1 |
+|---|---|---|
+| placement area | 43.5 um2 (signoff's DIV2S_X1.area_um2) | 52.6 um2 |
+| area judged by the spec rows | 49.9 um2, the layout's bounding box with well overhang | |
+
+The toggle rate and energy rows wait for the toggle benches, and liberty, arcs and
+routed wait for the characterisation and the block. signoff/pending gives each with
+its reason.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| src/dual_latch/ | the package and the `dl` command |
+| cells/ | schematics (CELL.spice, written by hand) and Verilog models (CELL.v) |
+| lef/ | committed LEF, generated by `dl gen` and compared by the rebuilt check |
+| signoff/ | dual-latch.toml, the locked dual-latch.limits.toml and pending |
+| tests/ | pytest tests, with tests/cases/ for inputs the project writes |
+| doc/ | template.rst, design_review.rst, ci.rst |
