@@ -65,7 +65,7 @@ check that signoff makes.
 ## Results
 
 The figures below come from `signoff run signoff/dual-latch.toml` at commit
-COMMIT_DRAWN on this machine.
+28d81b0 on this machine.
 
 | Check | DIV2S_X1 |
 |---|---|
