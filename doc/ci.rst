@@ -21,6 +21,7 @@ is in signoff/pending.
      - 44 s
      - 5b7ceec
 
-The two runs differ only in documents. Of the 44 s on 2 cores, the virtual
-environment and the unit tests take about 15 s, ``dl gen`` about 2 s and
-``signoff run`` about 27 s, most of it the drc and abutment checks.
+The two runs differ only in documents. In the 2-core run the unit tests took 1 s.
+signoff ran its checks in parallel, and the longest were abutment (24 s), drc (14 s)
+and logic (13 s), as its log reports them. The set-up of the virtual environment
+and ``dl gen`` were not timed apart.
