@@ -63,8 +63,9 @@ names the step of the plan that brings the cover, and signoff/pending lists it.
        itself.
      - medium
      - ``dl char`` writes build/. ``make views`` copies for commit and CI never runs it.
-     - The rebuilt check on lef/ runs in every ``make test`` now. lib/ and cells/*.v join
-       it with ``dl char`` (step 2), with a planted stale Liberty.
+     - The rebuilt check of every ``signoff run`` compares lef/, lib/ and cells/*.v with
+       build/. The fault ``stale_liberty`` raises one delay in the committed typical
+       Liberty of a copy, and the rebuilt check fails on it in every run.
    * - 8
      - The CML logic check drives CLK = CLK_N with IBIAS open.
      - medium
@@ -97,8 +98,8 @@ names the step of the plan that brings the cover, and signoff/pending lists it.
      - Work items far over three hours, and faults due before the Liberty they need.
      - medium
      - Finer order of work, the faults come with the Liberty.
-     - The issue sizes. The DIV2S_X1 faults are listed in signoff/pending until the
-       Liberty exists.
+     - The issue sizes. The two DIV2S_X1 faults came with its Liberty, and the faults
+       check of every ``signoff run`` sees the logic check fail on each.
 
 The review also noted that the power-grid step resolves double-height rows only
 because CoreSite sorts before DLSite, which the routed block's LVS will prove
@@ -163,7 +164,10 @@ built yet, so each rule is carried in signoff/pending until its part comes.
      - Characterise a minimum CLK period by continuous toggling for every row cell at
        each corner, write it as min_period, compare it with 1/fmax and time it in the
        block.
-     - Not built yet (step 2). Pending row plan:case:min_period.
+     - ``dl char`` writes min_period for DIV2S_X1 at both corners, and the cross-check
+       of ``make test`` sees the cell divide at 1.05 times it and fail at 0.8 times.
+       The comparison with 1/fmax (step 4) and the block's timing (step 3) are still
+       open, as pending row plan:case:min_period.
    * - 18
      - The CML benches leave Q and Q_N open, so rate, swing and levels miss the load of
        the next block.

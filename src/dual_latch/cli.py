@@ -3,6 +3,7 @@
 import argparse
 import sys
 
+from . import char as characterisation
 from . import check as checking
 from .devices import GenerationError
 from .generate import CELLS, generate
@@ -30,6 +31,15 @@ def check(args):
     return 0 if ok else 1
 
 
+def char(args):
+    try:
+        characterisation.characterise(args.corner or ["typ", "slow"], build=args.build)
+    except characterisation.CharError as error:
+        print(f"dl char: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dl", description="dual-latch divider cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -46,6 +56,12 @@ def main(argv=None):
     check_parser.add_argument("--lvs", action="store_true", help="Magic extraction and Netgen")
     check_parser.add_argument("--report", help="read this report.json instead of running signoff")
     check_parser.set_defaults(handler=check)
+
+    char_parser = commands.add_parser("char", help="characterise the extracted cells")
+    char_parser.add_argument("--corner", action="append", metavar="NAME",
+                             help="typ or slow, repeatable (default both)")
+    char_parser.add_argument("--build", default="build", help="build folder (default build)")
+    char_parser.set_defaults(handler=char)
 
     args = parser.parse_args(argv)
     return args.handler(args)

@@ -103,10 +103,18 @@ class Plan:
     pins: dict
     directions: dict
     bars: list = field(default_factory=list)
+    ports: list = field(default_factory=list)
+    start: dict = field(default_factory=dict)
+    functions: dict = field(default_factory=dict)
+    next_state: str = ""
 
     @property
     def width(self):
         return tp.width_for_sites(self.sites)
+
+    @property
+    def outputs(self):
+        return [pin for pin, direction in self.directions.items() if direction == "OUTPUT"]
 
 
 def row_y(row, y):

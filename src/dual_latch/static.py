@@ -115,4 +115,6 @@ def div2s_x1_plan():
 
     directions = {"CLK": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT"}
     return Plan("DIV2S_X1", 12, COLUMNS, devices, gates, tracks, verticals, straps, pins,
-                directions, bars)
+                directions, bars, ports=["CLK", "Q", "Q_N", "VDD", "VSS"],
+                start={"S": "vdd", "Q": "0", "Q_N": "vdd", "M": "vdd", "MB": "0"},
+                functions={"Q": "IQ", "Q_N": "IQN"}, next_state="IQN")

@@ -1,0 +1,145 @@
+"""Liberty writer"""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from dual_latch import liberty
+
+CASE = Path(__file__).parent / "cases" / "char_typ.json"
+
+
+def case():
+    return json.loads(CASE.read_text())
+
+
+def block(text, header, start=0):
+    """Text of the group opened by header, from its header to its closing brace."""
+    begin = text.index(header + " {", start)
+    depth = 0
+    for position in range(begin, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[begin:position + 1]
+    raise AssertionError(f"{header} is not closed")
+
+
+def q_timing(text):
+    return block(block(text, "pin (Q)"), "timing ()")
+
+
+def test_header_units_and_thresholds():
+    text = liberty.library_text(case())
+    first = text.splitlines()[0]
+    print(first)
+    assert first.startswith("/*") and "dual_latch.liberty" in first and "dl char" in first
+    assert "corner typ" in first
+    for line in ('time_unit : "1ns";', "capacitive_load_unit (1,pf);",
+                 'leakage_power_unit : "1pW";', 'voltage_unit : "1V";', 'current_unit : "1uA";',
+                 'pulling_resistance_unit : "1kohm";', "delay_model : table_lookup;",
+                 "input_threshold_pct_rise : 50;", "output_threshold_pct_fall : 50;",
+                 "slew_lower_threshold_pct_rise : 20;", "slew_upper_threshold_pct_fall : 80;",
+                 "slew_derate_from_library : 1;", "nom_process : 1;",
+                 "nom_temperature : 25;", "nom_voltage : 1.2;",
+                 "default_operating_conditions : dual_latch_typ_1p20V_25C;"):
+        print("header:", line)
+        assert f"\n  {line}\n" in text
+    conditions = block(text, "operating_conditions (dual_latch_typ_1p20V_25C)")
+    assert "temperature : 25;" in conditions and "voltage : 1.2;" in conditions
+    assert "wire_load" not in text
+
+
+def test_table_axes_and_row_order():
+    text = liberty.library_text(case())
+    cell_rise = block(q_timing(text), "cell_rise (TIMING_DELAY_5x5)")
+    print(cell_rise)
+    assert 'index_1 ("0.02, 0.08, 0.16, 0.32, 0.64");' in cell_rise
+    assert 'index_2 ("0.001, 0.005, 0.015, 0.03, 0.06");' in cell_rise
+
+    # Check the slew 0.08 row, picked by hand from the case
+    rows = [line.strip() for line in cell_rise.splitlines() if line.strip().startswith('"')]
+    assert rows[1] == '"0.1149, 0.1273, 0.1583, 0.2048, 0.2978", \\'
+
+
+def test_rise_and_fall_not_swapped():
+    timing = q_timing(liberty.library_text(case()))
+    cell_rise = block(timing, "cell_rise (TIMING_DELAY_5x5)")
+    cell_fall = block(timing, "cell_fall (TIMING_DELAY_5x5)")
+    print("first rows:", cell_rise.split('"')[5], "|", cell_fall.split('"')[5])
+    assert '"0.1023, 0.1147, 0.1457, 0.1922, 0.2852"' in cell_rise
+    assert '"0.0934, 0.1038, 0.1298, 0.1688, 0.2468"' in cell_fall
+    assert timing.index("cell_rise") < timing.index("rise_transition") < timing.index("cell_fall")
+
+
+def test_min_pulse_width_rise_is_high():
+    clock = block(liberty.library_text(case()), "pin (CLK)")
+    width = block(clock, "timing ()")
+    print(width)
+    assert "timing_type : min_pulse_width;" in width
+    assert '"0.081, 0.094, 0.112, 0.148, 0.221"' in block(width, "rise_constraint (mpw_CONSTRAINT_5x1)")
+    assert '"0.087, 0.101, 0.121, 0.16, 0.239"' in block(width, "fall_constraint (mpw_CONSTRAINT_5x1)")
+    assert "capacitance : 0.00145;" in clock
+    assert "min_period : 0.21;" in clock
+
+
+def test_leakage_mean():
+    cell = block(liberty.library_text(case()), "cell (DIV2S_X1)")
+    print(cell.splitlines()[2])
+
+    # Mean of 120, 126.5, 131 and 134.5 pW
+    assert "cell_leakage_power : 128;" in cell
+    assert cell.count("leakage_power ()") == 4
+
+
+def test_negative_energy_allowed():
+    data = case()
+    data["cells"][0]["outputs"]["Q"]["internal_energy_pj"]["fall"][0][0] = -0.0012
+    print("negative energy accepted")
+    assert '"-0.0012, ' in liberty.library_text(data)
+
+
+def q_arc(data):
+    return data["cells"][0]["outputs"]["Q"]["arcs"][0]
+
+
+def test_table_of_wrong_shape_fails():
+    data = case()
+    for row in q_arc(data)["cell_rise_ns"]:
+        row.pop()
+    with pytest.raises(ValueError, match="5x4, expected 5x5") as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+def test_missing_key_fails():
+    data = case()
+    del q_arc(data)["cell_fall_ns"]
+    with pytest.raises(ValueError, match="missing cell_fall_ns") as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+def test_nan_fails():
+    data = case()
+    q_arc(data)["rise_transition_ns"][3][1] = float("nan")
+    with pytest.raises(ValueError, match=r"rise_transition_ns\[3\]\[1\].*not a finite number") as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+def test_negative_delay_fails():
+    data = case()
+    q_arc(data)["cell_rise_ns"][0][0] = -0.01
+    with pytest.raises(ValueError, match=r"cell_rise_ns\[0\]\[0\].*negative") as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+def test_write(tmp_path):
+    path = liberty.write(tmp_path / "typ.lib", case())
+    print("wrote", path)
+    assert path.read_text().rstrip().endswith("}")

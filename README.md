@@ -13,7 +13,7 @@ divider, sg13g2_dfrbp_1 wired as a toggle.
 
 | Cell | Circuit | Ports | State |
 |---|---|---|---|
-| DIV2S_X1 | static latch pair in CMOS with transmission-gate latches, clocked keepers and an internal clock inverter | CLK in; Q, Q_N out | drawn, drawn checks and logic pass |
+| DIV2S_X1 | static latch pair in CMOS with transmission-gate latches, clocked keepers and an internal clock inverter | CLK in; Q, Q_N out | drawn and characterised at typ and slow |
 | DIV2T_X1, DIV2SR_X1, DIV23_X1, DIV2S_X2, DIV2T_X2 | TSPC, reset, divide-by-2/3 and X2 variants | | not built yet |
 | DIV2CML_NKA, DIV2CML_KA | MOS CML blocks without and with keep-alive current | | not built yet |
 
@@ -41,11 +41,11 @@ separate inverter makes Q_N, which feeds the first latch. The cell is 12 sites w
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: sets up `.venv`, generates every cell into build/ and runs `signoff run signoff/dual-latch.toml`, then prints signoff/pending |
-| `make test` | the tests: unit tests, every cell generated from source, `signoff run` whole, and the pending list |
+| `make` | the main job: sets up `.venv`, generates and characterises every cell into build/ and runs `signoff run signoff/dual-latch.toml`, then prints signoff/pending |
+| `make test` | the tests: unit tests, every cell generated from source, `dl char`, the cross-check of the figures that signoff does not simulate, `signoff run` whole, and the pending list |
 
 CI runs `bash .ci/run`, which checks that the tools are there and calls `make test`.
-`make views` copies the built LEF to lef/ for commit. CI never runs it, so the
+`make views` copies the built LEF, Liberty and Verilog to lef/, lib/ and cells/ for commit. CI never runs it, so the
 rebuilt check compares what is committed with what CI has just built.
 
 ## The dl command
@@ -53,6 +53,7 @@ rebuilt check compares what is committed with what CI has just built.
 | Command | What it does |
 |---|---|
 | `dl gen CELL... --out build/` | draws the devices with the kit's Magic generators, places and wires them with klayout.db, and writes build/gds/CELL.gds (flat, one top cell), build/lef/CELL.lef and build/lef/dual_latch.lef (the site). An unknown cell, a missing Magic or kit, or a Magic run that fails stops it with one error line and no GDS or LEF |
+| `dl char [--corner typ] [--corner slow]` | runs `signoff extract`, then one ngspice process per corner on the extracted netlists, and writes build/lib/dual_latch_typ_1p20V_25C.lib, build/lib/dual_latch_slow_1p08V_125C.lib and build/verilog/CELL.v. doc/characterisation.rst says how each figure is measured |
 | `dl check CELL... --drc --lvs` | runs `signoff run signoff/dual-latch.toml --only drc,lvs` and prints the named cells' items. A missing or unreadable report, a cell with no item or a failing item gives a non-zero exit. `--report FILE` reads a report without running signoff |
 
 `--kit` names the kit under `$PDK_ROOT` for `dl gen` (default `ihp-sg13g2`).
@@ -64,36 +65,47 @@ check that signoff makes.
 
 ## Results
 
-The figures below come from `signoff run signoff/dual-latch.toml` at commit
-28d81b0 on this machine.
+The check results come from `signoff run signoff/dual-latch.toml` at commit
+COMMIT_CHAR on this machine, which ended in SIGNOFF OPEN.
 
 | Check | DIV2S_X1 |
 |---|---|
 | drc (kit's KLayout deck) | pass, no violation |
 | abutment (itself in every flip, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_dfrbp_1) | pass, 15 side-by-side junctions in 6 rows |
 | lvs (Magic and Netgen) | pass, 20 devices and 5 ports match |
-| pex | pass, 14.7 fF of wiring capacitance |
-| lef | pass |
-| original | pass, differs from all 168 kit cells |
-| logic (Verilog against the extracted netlist at tt and ss) | pass |
-| rebuilt (lef/) | pass |
+| pex, lef, original | pass, 14.7 fF of wiring capacitance |
+| logic (Verilog and Liberty against the extracted netlist at tt and ss) | pass |
+| liberty (OpenSTA and Yosys read both corners) | pass |
+| arcs (delays and slews within 0.5% of signoff's ngspice runs) | pass |
+| rebuilt (lef/, lib/, cells/*.v) | pass |
+| faults (non-inverted feedback, same clock phase, stale Liberty) | pass, each caught |
 
 | Figure | DIV2S_X1 | sg13g2_dfrbp_1 |
 |---|---|---|
-| placement area | 43.5 um2 (signoff's DIV2S_X1.area_um2) | 52.6 um2 |
+| placement area | 43.5 um2 | 52.6 um2 (kit LEF) |
 | area judged by the spec rows | 49.9 um2, the layout's bounding box with well overhang | |
+| CLK capacitance, typ | 7.0 fF rising, 6.2 fF falling | |
+| min_period, typ and slow | 0.519 ns and 0.838 ns | |
+| VDD energy per output cycle, 1 GHz ideal clock, 1 fF loads, typ | 57.4 fJ | |
 
-The toggle rate and energy rows wait for the toggle benches, and liberty, arcs and
-routed wait for the characterisation and the block. signoff/pending gives each with
-its reason.
+The figures of DIV2S_X1 come from the committed Liberty and the cross-check of
+`make test` (doc/characterisation.rst). The kit flop's rate and energy wait for the
+toggle benches, which measure both cells in one run. These figures already show
+that DIV2S_X1 as drawn misses the specification's rate (4.2 GHz at tt needs a
+period near 0.24 ns) and, once the clock pin's share is added, its energy (60 fJ
+at tt). The wiring of the double-height layout (about 30 fF) outweighs the
+transistors' gates, and the cell is being re-drawn for it.
+
+The spec rows, goals and the routed block are open, and signoff/pending gives each
+with its reason.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | src/dual_latch/ | the package and the `dl` command |
-| cells/ | schematics (CELL.spice, written by hand) and Verilog models (CELL.v) |
-| lef/ | committed LEF, generated by `dl gen` and compared by the rebuilt check |
+| cells/ | schematics (CELL.spice, written by hand) and Verilog models (CELL.v, generated by `dl char`) |
+| lef/, lib/ | committed LEF and Liberty, generated by `dl gen` and `dl char` and compared by the rebuilt check |
 | signoff/ | dual-latch.toml, the locked dual-latch.limits.toml and pending |
-| tests/ | pytest tests, with tests/cases/ for inputs the project writes |
-| doc/ | template.rst, design_review.rst, ci.rst |
+| tests/ | pytest tests, with tests/cases/ for inputs the project writes and tests/faults/ for planted faults |
+| doc/ | template.rst, characterisation.rst, design_review.rst, ci.rst |
