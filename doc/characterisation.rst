@@ -119,7 +119,7 @@ from a saved waveform:
 Results
 -------
 
-The committed Liberty was written by ``dl char`` at commit COMMIT_CHAR on this
+The committed Liberty was written by ``dl char`` at commit 47f9155 on this
 machine. The figures below are read from it, and the cross-check lines come from
 ``python -m dual_latch.crosscheck`` on the same build.
 

@@ -66,7 +66,7 @@ check that signoff makes.
 ## Results
 
 The check results come from `signoff run signoff/dual-latch.toml` at commit
-COMMIT_CHAR on this machine, which ended in SIGNOFF OPEN.
+47f9155 on this machine, which ended in SIGNOFF OPEN.
 
 | Check | DIV2S_X1 |
 |---|---|
@@ -94,7 +94,7 @@ toggle benches, which measure both cells in one run. These figures already show
 that DIV2S_X1 as drawn misses the specification's rate (4.2 GHz at tt needs a
 period near 0.24 ns) and, once the clock pin's share is added, its energy (60 fJ
 at tt). The wiring of the double-height layout (about 30 fF) outweighs the
-transistors' gates, and the cell is being re-drawn for it.
+transistors' gates.
 
 The spec rows, goals and the routed block are open, and signoff/pending gives each
 with its reason.
