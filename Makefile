@@ -5,6 +5,11 @@ BIN := $(VENV)/bin
 CELLS := DIV2S_X1
 CONFIG := signoff/dual-latch.toml
 
+# Run a step and report its wall time
+define timed
+	@start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
 .PHONY: all install unit cells char crosscheck signoff pending test views clean
 
 all: cells char signoff pending
@@ -13,24 +18,23 @@ install: $(BIN)/dl
 
 $(BIN)/dl: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e ".[test]"
 	touch $@
 
 unit: install
-	$(BIN)/python -m pytest -q tests
+	$(call timed,$(BIN)/python -m pytest -q tests)
 
 cells: install
-	$(BIN)/dl gen $(CELLS) --out build/
+	$(call timed,$(BIN)/dl gen $(CELLS) --out build/)
 
 char: cells
-	$(BIN)/dl char --corner typ --corner slow
+	$(call timed,$(BIN)/dl char --corner typ --corner slow)
 
 crosscheck: char
-	$(BIN)/python -m dual_latch.crosscheck typ slow
+	$(call timed,$(BIN)/python -m dual_latch.crosscheck typ slow)
 
 signoff: char
-	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $(CONFIG)
+	$(call timed,PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $(CONFIG))
 
 pending:
 	@echo "signoff/pending:"

@@ -1,0 +1,28 @@
+# fbdiv block flow
+
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_OUT := build/block
+BLOCK_WORK := $(BLOCK_OUT)/flow
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/fbdiv/base
+BLOCK_CELL_GDS := build/gds/DIV2S_X1.gds
+
+# Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long.
+BLOCK_FLOW := env TMPDIR=/tmp TERM=xterm $(MAKE) --no-print-directory \
+	-f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+	FLOW_VARIANT=base \
+	NUM_CORES=$(shell nproc)
+
+.PHONY: block
+
+block:
+	@test -f $(BLOCK_CELL_GDS) || { echo "block: $(BLOCK_CELL_GDS) is missing, run 'make cells' first" >&2; exit 1; }
+	rm -rf $(BLOCK_OUT)
+	mkdir -p $(BLOCK_WORK)
+	@echo "block: running OpenROAD-flow-scripts into $(BLOCK_WORK)"
+	@$(BLOCK_FLOW) || { echo "block: the flow failed, logs in $(BLOCK_WORK)/logs/ihp-sg13g2/fbdiv/base" >&2; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_OUT)/
+	@echo "block: checking the rails under each DIV2S_X1"
+	@BLOCK_ODB=$(BLOCK_OUT)/6_final.odb openroad -no_init -no_splash -exit block/rows.tcl
+	@echo "block: wrote $(BLOCK_OUT)/6_final.odb and $(BLOCK_OUT)/6_final.gds"

@@ -1,0 +1,28 @@
+# fbdiv constraints
+
+current_design fbdiv
+
+set clk_period 2.5
+set io_delay 0.4
+
+# Input clock
+create_clock -name clk_in -period $clk_period [get_ports clk_in]
+
+# Divided clocks
+set master clk_in
+for {set i 0} {$i < 4} {incr i} {
+  create_generated_clock -name div_stage$i -master_clock $master \
+    -source [get_pins u_stage$i/CLK] -divide_by 2 [get_pins u_stage$i/Q]
+  set master div_stage$i
+}
+
+# Enable changes only while clk_in is low, so that the AND gate passes no
+# runt pulse: launch it from the falling edge.
+set_input_delay $io_delay -clock clk_in -clock_fall [get_ports en]
+
+set_input_delay $io_delay -clock clk_in [get_ports rst_n]
+set_output_delay $io_delay -clock clk_in [get_ports div_out]
+
+# The raw output is the last divided clock, which trails clk_in by the whole
+# ripple of the chain: leave it untimed and take div_out for timed logic.
+set_false_path -to [get_ports div_raw]

@@ -1,0 +1,13 @@
+# fbdiv routing tracks
+
+# Match the row cells' pin grid
+# The platform's file puts Metal1 at 0.48 um in y and Metal2 and Metal4 at 0.42 um
+# in x, which misses the pins of DIV2S_X1: use 0.48 um in x and 0.42 um in y on all
+# lower layers.
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+
+# Keep platform top metals
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
