@@ -11,24 +11,26 @@ export VERILOG_FILES = $(BLOCK_DIR)/fbdiv.v
 export SDC_FILE = $(BLOCK_DIR)/fbdiv.sdc
 
 # Project views
-# The site LEF comes before the cell LEF, which refers to DLSite.
+# The site LEF goes first, because the cell LEF refers to DLSite.
 export ADDITIONAL_LEFS = $(PROJECT_DIR)/lef/dual_latch.lef $(PROJECT_DIR)/lef/DIV2S_X1.lef
 export ADDITIONAL_LIBS = $(PROJECT_DIR)/lib/dual_latch_typ_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS = $(PROJECT_DIR)/lib/dual_latch_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(PROJECT_DIR)/lib/dual_latch_slow_1p08V_125C.lib
 export ADDITIONAL_GDS = $(PROJECT_DIR)/build/gds/DIV2S_X1.gds
 
+# Time both corners
+export CORNERS = slow typ
+
 # Floorplan
-# The core corner sits on the 0.48 um site grid and on a multiple of two kit rows
-# (7.56 um), so that the tracks from the die origin cross every cell's pins. The
-# platform's power ring needs about 17 um outside the core.
+# The core corner sits on the 0.48 um by 0.42 um track grid, so that the tracks
+# from the die origin cross every cell's pins. The platform's power ring takes
+# 16.5 um outside the core.
 export ADDITIONAL_SITES = DLSite
 export DIE_AREA = 0 0 120 124.74
 export CORE_AREA = 19.2 22.68 100.8 105.84
 export MAKE_TRACKS = $(BLOCK_DIR)/tracks.tcl
 
-# Fill without decaps
-# The kit's decap cells break rule M1.b, so only fill cells go in the gaps.
+# The kit's decap cells break rule M1.b: fill with filler cells alone.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Route

@@ -5,10 +5,10 @@ current_design fbdiv
 set clk_period 2.5
 set io_delay 0.4
 
-# Input clock
+# Define input clock
 create_clock -name clk_in -period $clk_period [get_ports clk_in]
 
-# Divided clocks
+# Derive divided clocks
 set master clk_in
 for {set i 0} {$i < 4} {incr i} {
   create_generated_clock -name div_stage$i -master_clock $master \
@@ -20,8 +20,9 @@ for {set i 0} {$i < 4} {incr i} {
 # runt pulse: launch it from the falling edge.
 set_input_delay $io_delay -clock clk_in -clock_fall [get_ports en]
 
+# Constrain reset and outputs
 set_input_delay $io_delay -clock clk_in [get_ports rst_n]
-set_output_delay $io_delay -clock clk_in [get_ports div_out]
+set_output_delay $io_delay -clock clk_in [get_ports {div_out div_raw}]
 
 # The raw output is the last divided clock, which trails clk_in by the whole
 # ripple of the chain: leave it untimed and take div_out for timed logic.

@@ -1,8 +1,7 @@
-# Row check of fbdiv
+# fbdiv row check
 
-set odb_file $::env(BLOCK_ODB)
 set cell DIV2S_X1
-read_db $odb_file
+read_db $::env(BLOCK_ODB)
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 
@@ -49,6 +48,8 @@ proc rail_net {y x0 x1} {
 }
 
 # Check each row cell
+# A DIV2S_X1 must stand on a kit row in R0 and the mirrored row above it, so that
+# VSS runs along both its outer edges and VDD along its middle.
 set failures 0
 set count 0
 foreach inst [$block getInsts] {

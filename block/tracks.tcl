@@ -1,9 +1,7 @@
 # fbdiv routing tracks
 
-# Match the row cells' pin grid
-# The platform's file puts Metal1 at 0.48 um in y and Metal2 and Metal4 at 0.42 um
-# in x, which misses the pins of DIV2S_X1: use 0.48 um in x and 0.42 um in y on all
-# lower layers.
+# The platform's file sets Metal1 to 0.48 um in y and Metal2 to 0.42 um in x, off
+# the grid on which DIV2S_X1 places its pins: put every lower metal on that grid.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

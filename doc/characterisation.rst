@@ -106,22 +106,26 @@ Cross-check of the figures that signoff does not simulate
 
 signoff's arcs check simulates the delays, slews, pulse widths, capacitance,
 leakage and the outputs' energies again. It does not simulate ``min_period`` or the
-energy of the CLK pin. ``python -m dual_latch.crosscheck`` (run by ``make test``)
-checks them at each corner with a second simulation of the extracted cell, read
-from a saved waveform:
+energy of the CLK pin, so the project checks both with a second simulation of the
+extracted cell, read from a saved waveform:
 
-- at 1.05 times ``min_period`` Q must divide by two, with steady spacing over the
-  last 16 clock cycles, and at 0.8 times it must not;
-- the VDD energy per output cycle with a 1 GHz clock must lie within 10% of the sum
-  that the Liberty gives: both rising-edge energies of Q, twice the CLK fall energy,
-  the C V\ :sup:`2` of the two output loads it charges and the leakage.
+- The bench ``period_div2s_x1`` (benches/period.py) runs inside ``signoff run`` at each
+  corner. DIV2S_X1 must divide by two, with steady spacing over the last 16 clock
+  cycles, at 1.05 times the ``min_period`` of the committed Liberty (row
+  div2s_x1_min_period_holds), and must not at 0.8 times (row
+  div2s_x1_min_period_tight). The rows are the project's own, in
+  signoff/dual-latch.toml.
+- ``python -m dual_latch.crosscheck`` (run by ``make test``) compares the VDD energy
+  per output cycle with a 1 GHz clock with the sum that the Liberty gives: both
+  rising-edge energies of Q, twice the CLK fall energy, the C V\ :sup:`2` of the two
+  output loads it charges and the leakage. They must agree within 10%.
 
 Results
 -------
 
 The committed Liberty was written by ``dl char`` at commit 47f9155 on this
-machine. The figures below are read from it, and the cross-check lines come from
-``python -m dual_latch.crosscheck`` on the same build.
+machine. The figures below are read from it, and the energy lines come from the
+cross-check on the same build.
 
 .. list-table:: DIV2S_X1
    :header-rows: 1

@@ -164,10 +164,13 @@ built yet, so each rule is carried in signoff/pending until its part comes.
      - Characterise a minimum CLK period by continuous toggling for every row cell at
        each corner, write it as min_period, compare it with 1/fmax and time it in the
        block.
-     - ``dl char`` writes min_period for DIV2S_X1 at both corners, and the cross-check
-       of ``make test`` sees the cell divide at 1.05 times it and fail at 0.8 times.
-       The comparison with 1/fmax (step 4) and the block's timing (step 3) are still
-       open, as pending row plan:case:min_period.
+     - The case held for DIV2S_X1 as first drawn. Its pulse widths at typ (91 ps high,
+       126 ps low) allow a 217 ps period, but the cell stops dividing at 415 ps.
+       ``dl char`` now writes min_period at both corners (0.519 ns at typ), and the
+       rows div2s_x1_min_period_holds and div2s_x1_min_period_tight of the project's
+       configuration check it by simulation in every ``signoff run``. The comparison
+       with 1/fmax (step 4) and the block's timing (step 3) are still open, as
+       pending row plan:case:min_period.
    * - 18
      - The CML benches leave Q and Q_N open, so rate, swing and levels miss the load of
        the next block.

@@ -47,6 +47,7 @@ CORNERS = {
     "typ": Corner("typ", "tt", 1.2, 25, "typ"),
     "slow": Corner("slow", "ss", 1.08, 125, "wcs"),
 }
+SIGNOFF_CORNERS = {"tt": "typ", "ss": "slow"}
 
 
 def corner_for(name):
@@ -79,15 +80,18 @@ def initial_conditions(plan, vdd):
     return ".ic " + " ".join(values)
 
 
-def bench(plan, netlist, corner, source):
+def bench(plan, netlist, corner, source, header=None):
+    """A testbench of one cell; header replaces the models, temperature and vdd when given."""
     ports = " ".join(port.lower() for port in plan.ports)
-    lines = [f"* {plan.name} at {corner.name}", *model_lines(corner),
-             f".include {netlist}",
-             f".param vdd={corner.vdd} slew=0.02n load=0.001p t1={START_NS}n wh=2n wl=2n period=1n",
-             ".param ramp={slew*%g}" % RAMP_PER_SLEW,
-             f".temp {corner.temp}",
-             "vvdd vdd 0 {vdd}", "vvss vss 0 0", source,
-             "vclk clks clk 0", f"xdut {ports} {plan.name}"]
+    if header is None:
+        lines = [f"* {plan.name} at {corner.name}", *model_lines(corner), f".include {netlist}",
+                 f".param vdd={corner.vdd}", f".temp {corner.temp}"]
+    else:
+        lines = [f"* {plan.name} at {corner.name}", f".include {header}", f".include {netlist}"]
+    lines += [f".param slew=0.02n load=0.001p t1={START_NS}n wh=2n wl=2n period=1n",
+              ".param ramp={slew*%g}" % RAMP_PER_SLEW,
+              "vvdd vdd 0 {vdd}", "vvss vss 0 0", source,
+              "vclk clks clk 0", f"xdut {ports} {plan.name}"]
     lines += [f"cload_{pin.lower()} {pin.lower()} 0 {{load}}" for pin in plan.outputs]
     lines += [initial_conditions(plan, corner.vdd),
               ".option method=gear reltol=1e-4 abstol=1e-15", ".end"]

@@ -10,6 +10,7 @@ import numpy as np
 from . import char, measure
 
 TOLERANCE = 0.10
+PERIOD_FACTORS = {"divides_above": 1.05, "divides_below": 0.8}
 
 
 class CrossError(Exception):
@@ -19,27 +20,27 @@ class CrossError(Exception):
 def liberty_figures(path):
     """Read min_period and the energies at the first grid point of a dual_latch Liberty."""
     text = Path(path).read_text()
-
-    def first(pattern):
-        match = re.search(pattern, text, re.S)
-        if match is None:
-            raise CrossError(f"{path}: no {pattern}")
-        return float(match.group(1))
-
     number = r"([0-9.eE+-]+)"
-    pin_q = text[text.index("pin (Q)"):text.index("pin (Q_N)")]
-    pin_clk = text[text.index("pin (CLK)"):]
 
-    def power(section, kind):
-        match = re.search(kind + r" \(\w+\) \{.*?values \( \\\s*\"" + number, section, re.S)
+    def section(start, end=None):
+        if start not in text:
+            raise CrossError(f"{path}: no {start}")
+        return text[text.index(start):text.index(end) if end and end in text else len(text)]
+
+    def first(pattern, where):
+        match = re.search(pattern, where, re.S)
         if match is None:
-            raise CrossError(f"{path}: no {kind}")
+            raise CrossError(f"{path}: no {pattern.split(' ')[0]}")
         return float(match.group(1))
 
-    return {"min_period_ns": first(r"min_period : " + number),
+    def power(where, kind):
+        return first(kind + r" \(\w+\) \{.*?values \( \\\s*\"" + number, where)
+
+    pin_q, pin_clk = section("pin (Q)", "pin (Q_N)"), section("pin (CLK)")
+    return {"min_period_ns": first(r"min_period : " + number, text),
             "q_rise_pj": power(pin_q, "rise_power"), "q_fall_pj": power(pin_q, "fall_power"),
             "clk_fall_pj": power(pin_clk, "fall_power"),
-            "leakage_pw": first(r"cell_leakage_power : " + number)}
+            "leakage_pw": first(r"cell_leakage_power : " + number, text)}
 
 
 def rising_edges(time, value, level, start, stop):
@@ -63,14 +64,14 @@ def within(measured, predicted, tolerance=TOLERANCE):
     return abs(measured - predicted) <= tolerance * abs(predicted)
 
 
-def deck(plan, netlist, corner, period_ns, slew_ns, cycles, wave_file):
-    source = char.PULSES
-    text = char.bench(plan, netlist, corner, source).replace(".end\n", "")
+def deck(plan, netlist, corner, period_ns, slew_ns, cycles, wave_file, header=None):
+    text = char.bench(plan, netlist, corner, char.PULSES, header).replace(".end\n", "")
     step = char.step_for(slew_ns)
     stop = char.START_NS + cycles * period_ns
     return text + "\n".join([
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        f"alterparam slew={slew_ns}n", f"alterparam period={period_ns}n", f"alterparam load={char.LOADS_PF[0]}p",
+        f"alterparam slew={slew_ns}n", f"alterparam period={period_ns}n",
+        f"alterparam load={char.LOADS_PF[0]}p",
         "reset", f"tran {step}n {stop}n 0 {step}n",
         f"wrdata {wave_file} v(clk) v(q) i(vvdd)", "quit", ".endc", ".end"]) + "\n"
 
@@ -88,7 +89,24 @@ def simulate(run_dir, name, text):
     return measure.read_wrdata(run_dir / f"{name}.txt", ["v(clk)", "v(q)", "i(vvdd)"])
 
 
-def check_corner(corner, build="build"):
+def period_figures(plan, netlist, corner, liberty, run_dir, header=None):
+    """Whether the cell divides at 1.05 and at 0.8 times its Liberty min_period."""
+    run_dir = Path(run_dir)
+    char.copy_spiceinit(run_dir)
+    min_period = liberty_figures(liberty)["min_period_ns"]
+    figures = {}
+    for name, factor in PERIOD_FACTORS.items():
+        period = min_period * factor
+        text = deck(plan, netlist, corner, period, char.SLEWS_NS[0], 24, f"{name}.txt", header)
+        waves = simulate(run_dir, name, text)
+        start = (char.START_NS + 8 * period) * 1e-9
+        figures[name] = int(divides_by_two(waves["time"], waves["v(clk)"], waves["v(q)"],
+                                           corner.vdd, start, waves["time"][-1]))
+    return figures
+
+
+def energy_check(corner, build="build"):
+    """Supply energy of a 1 GHz clock against the Liberty's energies."""
     from .generate import plan_for
 
     build = Path(build)
@@ -98,32 +116,17 @@ def check_corner(corner, build="build"):
     run_dir = build / "crosscheck" / corner.name
     run_dir.mkdir(parents=True, exist_ok=True)
     char.copy_spiceinit(run_dir)
-    vdd, slew = corner.vdd, char.SLEWS_NS[0]
-    lines, ok = [], True
+    vdd = corner.vdd
 
-    # Divide at 1.05 times min_period and fail at 0.8 times
-    for factor, expected in ((1.05, True), (0.8, False)):
-        period = figures["min_period_ns"] * factor
-        waves = simulate(run_dir, f"period_{factor}", deck(plan, netlist, corner, period, slew, 24, f"period_{factor}.txt"))
-        start = (char.START_NS + 8 * period) * 1e-9
-        result = divides_by_two(waves["time"], waves["v(clk)"], waves["v(q)"], vdd, start, waves["time"][-1])
-        good = result == expected
-        ok &= good
-        lines.append(f"{'pass' if good else 'fail'}  {corner.name} min_period x{factor}: "
-                     f"{'divides' if result else 'does not divide'} at {period:.4f} ns")
-
-    # Supply energy of a 1 GHz clock against the Liberty's energies
-    waves = simulate(run_dir, "energy", deck(plan, netlist, corner, 1.0, slew, 12, "energy.txt"))
+    waves = simulate(run_dir, "energy", deck(plan, netlist, corner, 1.0, char.SLEWS_NS[0], 12, "energy.txt"))
     start, stop = (char.START_NS + 4) * 1e-9, (char.START_NS + 12) * 1e-9
     measured = -measure.integral(waves["time"], waves["i(vvdd)"], start, stop) * vdd * 1e15 / 4
     load = char.LOADS_PF[0] * 1e-12
     predicted = ((figures["q_rise_pj"] + figures["q_fall_pj"] + 2 * figures["clk_fall_pj"]) * 1e3
                  + 2 * load * vdd ** 2 * 1e15 + figures["leakage_pw"] * 2e-9 * 1e3)
     good = within(measured, predicted)
-    ok &= good
-    lines.append(f"{'pass' if good else 'fail'}  {corner.name} energy per output cycle at 1 GHz: "
-                 f"{measured:.2f} fJ simulated, {predicted:.2f} fJ from Liberty")
-    return lines, ok
+    return (f"{'pass' if good else 'fail'}  {corner.name} energy per output cycle at 1 GHz: "
+            f"{measured:.2f} fJ simulated, {predicted:.2f} fJ from Liberty"), good
 
 
 def main(argv=None):
@@ -131,11 +134,10 @@ def main(argv=None):
     ok = True
     for name in names:
         try:
-            lines, good = check_corner(char.corner_for(name))
+            line, good = energy_check(char.corner_for(name))
         except (CrossError, char.CharError, measure.MeasureError, OSError, ValueError) as error:
-            lines, good = [f"fail  {name}: {error}"], False
-        for line in lines:
-            print("crosscheck: " + line, flush=True)
+            line, good = f"fail  {name}: {error}", False
+        print("crosscheck: " + line, flush=True)
         ok &= good
     return 0 if ok else 1
 
