@@ -12,7 +12,7 @@ endef
 
 .PHONY: all install unit cells char crosscheck signoff pending test views clean
 
-all: cells char signoff pending
+all: cells char block signoff pending
 
 install: $(BIN)/dl
 
@@ -33,14 +33,14 @@ char: cells
 crosscheck: char
 	$(call timed,$(BIN)/python -m dual_latch.crosscheck typ slow)
 
-signoff: char
+signoff: char block
 	$(call timed,PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $(CONFIG))
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit cells char crosscheck signoff pending
+test: unit cells char crosscheck block signoff pending
 
 # Copy the built views for commit; CI never runs this
 views:
@@ -50,3 +50,5 @@ views:
 
 clean:
 	rm -rf build
+
+include block/block.mk

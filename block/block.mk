@@ -25,4 +25,10 @@ block:
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_OUT)/
 	@echo "block: checking the rails under each DIV2S_X1"
 	@BLOCK_ODB=$(BLOCK_OUT)/6_final.odb openroad -no_init -no_splash -exit block/rows.tcl
+	@echo "block: checking clock periods against min_period"
+	@BLOCK_ODB=$(BLOCK_OUT)/6_final.odb BLOCK_SDC=block/fbdiv.sdc openroad -no_init -no_splash -exit block/min_period.tcl
+	@echo "block: the same check on a clock faster than min_period must fail"
+	@BLOCK_ODB=$(BLOCK_OUT)/6_final.odb BLOCK_SDC=tests/cases/fbdiv_fast.sdc openroad -no_init -no_splash -exit block/min_period.tcl > $(BLOCK_OUT)/min_period_fast.log 2>&1; \
+	  status=$$?; grep -q "runs faster than its min_period" $(BLOCK_OUT)/min_period_fast.log && [ $$status -ne 0 ] \
+	  || { echo "block: min_period.tcl did not refuse tests/cases/fbdiv_fast.sdc, see $(BLOCK_OUT)/min_period_fast.log" >&2; exit 1; }
 	@echo "block: wrote $(BLOCK_OUT)/6_final.odb and $(BLOCK_OUT)/6_final.gds"

@@ -35,6 +35,7 @@ foreach net [$block getNets] {
   }
 }
 
+# Name the nets of a rail
 proc rail_net {y x0 x1} {
   global rails
   set found {}
@@ -61,8 +62,7 @@ foreach inst [$block getInsts] {
   set x0 [$box xMin]
   set x1 [$box xMax]
   set y [$box yMin]
-  set half [expr {[$box yMax] - $y}]
-  set half [expr {$half / 2}]
+  set half [expr {([$box yMax] - $y) / 2}]
   set lower [expr {[dict exists $kit_rows $y] ? [dict get $kit_rows $y] : "none"}]
   set bottom [rail_net $y $x0 $x1]
   set middle [rail_net [expr {$y + $half}] $x0 $x1]

@@ -102,8 +102,10 @@ names the step of the plan that brings the cover, and signoff/pending lists it.
        check of every ``signoff run`` sees the logic check fail on each.
 
 The review also noted that the power-grid step resolves double-height rows only
-because CoreSite sorts before DLSite, which the routed block's LVS will prove
-(step 3), and that the DIV2T dynamic nodes hold for about 1 us at ss, which sets the
+because CoreSite sorts before DLSite. The routed block's LVS passes in every
+``signoff run``, and ``block/rows.tcl`` checks the rails under each DIV2S_X1 in
+every ``make block``. Which sort order the tools rely on was not tested apart. It
+also noted that the DIV2T dynamic nodes hold for about 1 us at ss, which sets the
 fmin row.
 
 Findings of later work
@@ -168,9 +170,9 @@ built yet, so each rule is carried in signoff/pending until its part comes.
        126 ps low) allow a 217 ps period, but the cell stops dividing at 415 ps.
        ``dl char`` now writes min_period at both corners (0.519 ns at typ), and the
        rows div2s_x1_min_period_holds and div2s_x1_min_period_tight of the project's
-       configuration check it by simulation in every ``signoff run``. The comparison
-       with 1/fmax (step 4) and the block's timing (step 3) are still open, as
-       pending row plan:case:min_period.
+       configuration check it by simulation in every ``signoff run``. ``make block``
+       times the routed block against it with OpenSTA. The comparison with 1/fmax
+       (step 4) is still open, as pending row plan:case:min_period.
    * - 18
      - The CML benches leave Q and Q_N open, so rate, swing and levels miss the load of
        the next block.
