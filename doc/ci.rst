@@ -14,14 +14,29 @@ is in signoff/pending.
    * - Machine
      - Wall time
      - Commit
-   * - this machine, 8 cores
-     - 34 s
-     - 28d81b0
-   * - the same, under ``taskset -c 0,1``
-     - 44 s
-     - 5b7ceec
+   * - this machine under ``taskset -c 0,1`` (2 cores)
+     - 4 min 6 s
+     - ed344f7
 
-The two runs differ only in documents. In the 2-core run the unit tests took 1 s.
-signoff ran its checks in parallel, and the longest were abutment (24 s), drc (14 s)
-and logic (13 s), as its log reports them. The set-up of the virtual environment
-and ``dl gen`` were not timed apart.
+``make test`` prints the time of each step as it ends. In that run they were:
+
+.. list-table:: Steps on 2 cores
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - unit tests
+     - 2 s
+   * - ``dl gen``
+     - 1 s
+   * - ``dl char``, both corners side by side
+     - 102 s
+   * - energy cross-check
+     - 7 s
+   * - virtual environment and ``make block``
+     - 84 s together, the rest of the run, not timed apart
+   * - ``signoff run``
+     - 51 s
+
+The first runs of the project, with only the drawn checks, took 44 s on 2 cores
+(commit 5b7ceec).
