@@ -50,14 +50,19 @@ names the step of the plan that brings the cover, and signoff/pending lists it.
      - The kit flop has its own bench, pinned in the anchor setup by narrow rows.
        Cell rows are absolute per corner. The post script finds its window from the
        saved output edges.
-     - Not built yet (step 4). Rows kit_anchor_*, and a unit test of the post script
-       on a 10 fF hand case (14.4 fJ per cycle within 3%).
+     - The benches tog_kit and tog_div2s_x1 run in every ``signoff run``. signoff
+       refuses the kit rows because tog_kit holds only kit cells, so
+       benches/kit_rows.py holds tog_kit's figures to rows kit_* after each run (tt
+       anchor 3.20 GHz and 116.6 fJ, ss 1.95 GHz and 93.7 fJ). The post script's hand
+       case with ideal switches reads 14.41 fJ. The same case on the kit inverter
+       reads 15.4 fJ and is a listed miss in signoff/pending.
    * - 6
      - Signed figures meeting a lone max only by being negative fail.
      - high
      - Two-sided rows for the energy checks and the NKA step.
      - Rows *_energy_check and cml_nka_step are two-sided in the locked specification.
-       Tests just past each bound come with the benches (steps 4 and 8).
+       tog_div2s_x1 reads -0.18% at tt and 0.35% at ss. The stand-in for the kit
+       rows has tests just past both bounds. The CML rows come with step 8.
    * - 7
      - ``dl char`` overwrote the committed views, so rebuilt compared a file with
        itself.

@@ -68,7 +68,7 @@ def test_delay_between_half_points():
 def test_integral_and_its_window():
     time = np.linspace(0, 1e-9, 101)
     current = np.full_like(time, 2e-6)
-    assert measure.integral(time, current, 0.25e-9, 0.75e-9) == pytest.approx(1e-15)
+    assert measure.integral(time, current, 0.25e-9, 0.75e-9) == pytest.approx(1e-15, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         measure.integral(time, current, 0.5e-9, 1.01e-9)
 

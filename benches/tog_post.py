@@ -1,0 +1,176 @@
+"""Toggle bench post script"""
+
+# The setup drive prints its figures unprefixed, as the spec rows read them;
+# any other setup prints them with its name in front.
+
+import bisect
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+CYCLES = 16
+TOLERANCE = 0.01
+FACTORS = {"0.95": "0p95", "1.05": "1p05"}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class PostError(Exception):
+    pass
+
+
+def read_waveform(path, needed=("time",)):
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise PostError(f"{path}: {error.strerror}") from None
+    if not lines:
+        raise PostError(f"{path} is empty")
+    names = lines[0]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise PostError(f"{path} does not start with a line of column names beginning with time")
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise PostError(f"{path}, line {number}: {len(words)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise PostError(f"{path}, line {number}: not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise PostError(f"{path}, line {number}: not a finite number")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if absent := [name for name in needed if name not in columns]:
+        raise PostError(f"{path} has no column {', '.join(absent)}")
+    time = columns["time"]
+    if len(time) < 3:
+        raise PostError(f"{path} holds {len(time)} time points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise PostError(f"{path}: time does not rise from line to line")
+    return columns
+
+
+def rising_edges(time, value, level):
+    edges = []
+    for i in range(1, len(time)):
+        if value[i - 1] < level <= value[i]:
+            share = (level - value[i - 1]) / (value[i] - value[i - 1])
+            edges.append(time[i - 1] + share * (time[i] - time[i - 1]))
+    return edges
+
+
+def clock_period(time, clock, level, cycles=CYCLES):
+    edges = rising_edges(time, clock, level)
+    if len(edges) < 2 * cycles + 1:
+        raise PostError(f"{len(edges)} rising clock edges, fewer than the {2 * cycles + 1} needed")
+    return (edges[-1] - edges[-2 * cycles - 1]) / (2 * cycles)
+
+
+def divides_by_two(time, clock, output, level, cycles=CYCLES, tolerance=TOLERANCE):
+    """Whether each of the output's last periods lasts two clock periods, and how many output edges that takes."""
+    period = clock_period(time, clock, level, cycles)
+    start = time[-1] - (2 * cycles + 2) * period
+    edges = [edge for edge in rising_edges(time, output, level) if edge >= start]
+    if len(edges) < cycles + 1:
+        return False, len(edges)
+    recent = edges[-cycles - 1:]
+    even = all(abs((later - earlier) / (2 * period) - 1) <= tolerance for earlier, later in zip(recent, recent[1:]))
+    return even, len(edges)
+
+
+def interpolate(time, value, moment):
+    i = max(1, bisect.bisect_left(time, moment))
+    share = (moment - time[i - 1]) / (time[i] - time[i - 1])
+    return value[i - 1] + share * (value[i] - value[i - 1])
+
+
+def integral(time, value, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise PostError(f"window {start:.6g} s to {stop:.6g} s is not within the saved {time[0]:.6g} s to {time[-1]:.6g} s")
+    inside = [(moment, level) for moment, level in zip(time, value) if start < moment < stop]
+    points = [(start, interpolate(time, value, start)), *inside, (stop, interpolate(time, value, stop))]
+    return sum((later[0] - earlier[0]) * (earlier[1] + later[1]) / 2 for earlier, later in zip(points, points[1:]))
+
+
+def energy_per_cycle(columns):
+    """Energy per output cycle in J, between two rising output edges after the first quarter of the run."""
+    time, supply = columns["time"], columns["supply"]
+    signs = {"dut": 1, "driver": 1, "reference": -1}
+    drawn = [name for name in signs if name in columns]
+    if not drawn:
+        raise PostError("no supply current is saved (dut, driver or reference)")
+    power = [-supply[i] * sum(signs[name] * columns[name][i] for name in drawn) for i in range(len(time))]
+    settled = time[0] + (time[-1] - time[0]) / 4
+    edges = [edge for edge in rising_edges(time, columns["output"], supply[0] / 2) if edge >= settled]
+    if len(edges) < 5:
+        raise PostError(f"{len(edges)} rising output edges after the first quarter of the run, fewer than 5")
+    energy = integral(time, power, edges[0], edges[-1]) / (len(edges) - 1)
+    if energy <= 0:
+        raise PostError(f"the saved currents give {energy:.3g} J per output cycle")
+    return energy, len(edges) - 1
+
+
+def deck_figure(folder, name):
+    try:
+        text = (folder / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise PostError(f"{folder / 'run.log'}: {error.strerror}") from None
+    found = re.findall(rf"(?m)^{name} = ({NUMBER})\s*$", text)
+    if not found:
+        raise PostError(f"run.log prints no {name}")
+    return float(found[-1])
+
+
+def figures(folder, setup):
+    prefix = "" if setup == "drive" else f"{setup}_"
+    found = {}
+
+    # Count output edges at 0.95 and 1.05 times fmax
+    fmax = deck_figure(folder, f"{prefix}fmax_ghz")
+    for factor, word in FACTORS.items():
+        path = folder / f"tog_{setup}_at_{factor}.txt"
+        columns = read_waveform(path, ("time", "clock", "output", "supply"))
+        level = columns["supply"][0] / 2
+        frequency = 1e-9 / clock_period(columns["time"], columns["clock"], level)
+        if abs(frequency / (float(factor) * fmax) - 1) > 0.01:
+            raise PostError(f"{path.name}: the clock runs at {frequency:.4g} GHz, not {factor} times {fmax:.4g} GHz")
+        divides, edges = divides_by_two(columns["time"], columns["clock"], columns["output"], level)
+        print(f"tog_post: {setup} at {frequency:.4g} GHz has {edges} output edges in its last "
+              f"{2 * CYCLES + 2} clock cycles and {'divides' if divides else 'does not divide'} by 2", file=sys.stderr)
+        if factor == "0.95" and not divides:
+            raise PostError(f"{setup} does not divide by 2 at 0.95 times its fmax of {fmax:.4g} GHz")
+        found[f"{prefix}divides_at_{word}"] = int(divides)
+
+    # Integrate the saved supply currents again
+    path = folder / f"tog_{setup}_energy.txt"
+    columns = read_waveform(path, ("time", "clock", "output", "supply"))
+    if not divides_by_two(columns["time"], columns["clock"], columns["output"], columns["supply"][0] / 2)[0]:
+        raise PostError(f"{setup} does not divide by 2 in the energy run, so its energy per output cycle means nothing")
+    energy, cycles = energy_per_cycle(columns)
+    deck = deck_figure(folder, f"{prefix}energy_fj")
+    print(f"tog_post: {setup} draws {energy * 1e15:.4g} fJ per output cycle over {cycles} cycles, "
+          f"the deck {deck:.4g} fJ", file=sys.stderr)
+    found[f"{prefix}energy_check_pct"] = (deck - energy * 1e15) / (energy * 1e15) * 100
+    return found
+
+
+def main(argv):
+    if not argv:
+        sys.exit("tog_post: name the setups, such as drive anchor")
+    if "SIGNOFF_DIR" not in os.environ:
+        sys.exit("tog_post: SIGNOFF_DIR is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    found = {}
+    try:
+        for setup in argv:
+            found |= figures(folder, setup)
+    except PostError as error:
+        sys.exit(f"tog_post: {error}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
