@@ -4,35 +4,17 @@
 # reads the figures that tog_kit printed in the last signoff run and holds them
 # to those rows of the locked specification.
 
-import re
 import sys
-import tomllib
 from pathlib import Path
 
-LIMITS = Path("signoff/dual-latch.limits.toml")
-RUNS = Path("build/signoff/dual-latch/spec/tog_kit")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+from dual_latch.results import LIMITS, RUN, bounds, holds, printed, specification
 
-
-def printed(folder):
-    """Figures printed as name = number in a bench run's deck and post logs."""
-    figures = {}
-    for log in ("run.log", "post.log"):
-        path = folder / log
-        if not path.is_file():
-            raise ValueError(f"no {path}")
-        for line in path.read_text().splitlines():
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
+RUNS = RUN / "spec" / "tog_kit"
 
 
 def kit_rows(limits):
-    specification = tomllib.loads(limits.read_text())
-    corners = [corner["name"] for corner in specification["corner"]]
-    rows = [row for row in specification["spec"] if row["figure"].startswith("tog_kit.")]
-    return rows, corners
+    rows, corners = specification(limits)
+    return [row for row in rows if row["figure"].startswith("tog_kit.")], corners
 
 
 def judge(rows, corners, runs):
@@ -41,7 +23,7 @@ def judge(rows, corners, runs):
         name = row["figure"].split(".", 1)[1]
         for corner in row.get("corners", corners):
             try:
-                value = printed(runs / corner)[name]
+                value = printed(Path(runs) / corner)[name]
             except KeyError:
                 lines.append(f"fail  {row['name']} at {corner}: tog_kit printed no {name}")
                 ok = False
@@ -50,10 +32,10 @@ def judge(rows, corners, runs):
                 lines.append(f"fail  {row['name']} at {corner}: {error}")
                 ok = False
                 continue
-            good = row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+            good = holds(row, value)
             ok &= good
-            bounds = f"{row.get('min', '')} to {row.get('max', '')}".strip()
-            lines.append(f"{'pass' if good else 'fail'}  {row['name']} at {corner}: {value:.4g} {row.get('unit', '')} ({bounds})")
+            lines.append(f"{'pass' if good else 'fail'}  {row['name']} at {corner}: "
+                         f"{value:.4g} {row.get('unit', '')} ({bounds(row)})")
     return lines, ok
 
 

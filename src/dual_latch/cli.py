@@ -40,6 +40,16 @@ def char(args):
     return 0
 
 
+def sheet(args):
+    from .sheet import SheetError, sheet as datasheet
+    try:
+        print(datasheet(args.cell), end="")
+    except (SheetError, GenerationError) as error:
+        print(f"dl sheet: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dl", description="dual-latch divider cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -62,6 +72,10 @@ def main(argv=None):
                              help="typ or slow, repeatable (default both)")
     char_parser.add_argument("--build", default="build", help="build folder (default build)")
     char_parser.set_defaults(handler=char)
+
+    sheet_parser = commands.add_parser("sheet", help="print a cell's datasheet")
+    sheet_parser.add_argument("cell", metavar="CELL")
+    sheet_parser.set_defaults(handler=sheet)
 
     args = parser.parse_args(argv)
     return args.handler(args)

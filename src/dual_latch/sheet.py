@@ -1,0 +1,135 @@
+"""Cell datasheet"""
+
+import re
+from pathlib import Path
+
+from . import char, results
+from .generate import plan_for
+
+FUNCTIONS = {
+    "DIV2S_X1": "Q toggles on each rising edge of CLK, so Q and Q_N run at half the clock "
+                "rate. The cell has no reset and powers up in either state. The Verilog "
+                "model and Liberty take state 0.",
+}
+KIT_BENCH = "tog_kit"
+KIT_CELL = "sg13g2_dfrbp_1 as a toggle"
+
+
+class SheetError(Exception):
+    pass
+
+
+def liberty_figures(path, cell):
+    """Read one cell's headline figures from a dual_latch Liberty."""
+    path = Path(path)
+    if not path.is_file():
+        raise SheetError(f"no Liberty {path}")
+    text = path.read_text()
+    start = text.find(f"cell ({cell})")
+    if start < 0:
+        raise SheetError(f"{path} has no cell {cell}")
+    body = text[start:]
+    number = r"([-+0-9.eE]+)"
+
+    def one(pattern, where=body):
+        match = re.search(pattern, where, re.S)
+        if match is None:
+            raise SheetError(f"{path}: no {pattern.split(' ')[0]} for {cell}")
+        return float(match.group(1))
+
+    def first_value(kind, where):
+        return one(kind + r" \(\w+\) \{.*?values \( \\\s*\"" + number, where)
+
+    pin_q = body[body.index("pin (Q)"):]
+    pin_clk = body[body.index("pin (CLK)"):]
+    return {
+        "area": one(r"area : " + number),
+        "leakage_pw": one(r"cell_leakage_power : " + number),
+        "clk_rise_capacitance_ff": one(r"rise_capacitance : " + number, pin_clk) * 1e3,
+        "clk_fall_capacitance_ff": one(r"fall_capacitance : " + number, pin_clk) * 1e3,
+        "min_period_ns": one(r"min_period : " + number, pin_clk),
+        "min_pulse_high_ns": first_value("rise_constraint", pin_clk),
+        "min_pulse_low_ns": first_value("fall_constraint", pin_clk),
+        "q_rise_ns": first_value("cell_rise", pin_q),
+        "q_fall_ns": first_value("cell_fall", pin_q),
+    }
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines
+
+
+def measured_rows(cell, spec_rows, corners, measured):
+    """The cell's specification rows as measured in the last signoff run."""
+    rows = []
+    prefixes = (f"{cell}.", f"tog_{cell.lower()}.", f"period_{cell.lower()}.")
+    for row in spec_rows:
+        if not row["figure"].startswith(prefixes):
+            continue
+        found = [(where, value, unit) for (name, where), (value, unit) in measured.items()
+                 if name == row["name"]]
+        if not found:
+            rows.append([row["about"], "", row.get("unit", ""), results.bounds(row), "not measured"])
+        for where, value, unit in sorted(found):
+            status = "met" if results.holds(row, value) else "missed"
+            if row.get("stretch"):
+                status += " (stretch)"
+            rows.append([row["about"], f"{value:.4g}", unit, f"{results.bounds(row)} at {where}", status])
+    return rows
+
+
+def kit_rows(run=results.RUN):
+    rows = []
+    for corner in ("tt", "ss"):
+        folder = Path(run) / "spec" / KIT_BENCH / corner
+        try:
+            figures = results.printed(folder)
+        except ValueError:
+            continue
+        rows.append([KIT_CELL, corner, f"{figures.get('fmax_ghz', float('nan')):.3g} GHz",
+                     f"{figures.get('energy_fj', float('nan')):.4g} fJ"])
+    return rows
+
+
+def sheet(cell, lib_dir="lib", run=results.RUN, limits=results.LIMITS):
+    plan = plan_for(cell)
+    lines = [f"# {cell}", "", FUNCTIONS.get(cell, ""), ""]
+
+    lines += ["## Ports", ""]
+    ports = [[pin, direction.lower()] for pin, direction in plan.directions.items()]
+    ports += [["VDD", "power"], ["VSS", "ground"]]
+    lines += table(["Port", "Direction"], ports) + [""]
+
+    lines += ["## Liberty", ""]
+    figures = {}
+    for name in ("typ", "slow"):
+        corner = char.CORNERS[name]
+        figures[name] = liberty_figures(Path(lib_dir) / f"{corner.library}.lib", cell)
+    typ, slow = figures["typ"], figures["slow"]
+    rows = [
+        ["Area", f"{typ['area']:.2f} um2", f"{slow['area']:.2f} um2"],
+        ["CLK capacitance, rise and fall", f"{typ['clk_rise_capacitance_ff']:.2f}, {typ['clk_fall_capacitance_ff']:.2f} fF",
+         f"{slow['clk_rise_capacitance_ff']:.2f}, {slow['clk_fall_capacitance_ff']:.2f} fF"],
+        ["CLK to Q, rise and fall (CLK 0.02 ns, load 1 fF)", f"{typ['q_rise_ns']:.3f}, {typ['q_fall_ns']:.3f} ns",
+         f"{slow['q_rise_ns']:.3f}, {slow['q_fall_ns']:.3f} ns"],
+        ["Minimum period", f"{typ['min_period_ns']:.3f} ns", f"{slow['min_period_ns']:.3f} ns"],
+        ["Minimum pulse width high and low (CLK 0.02 ns)", f"{typ['min_pulse_high_ns']:.3f}, {typ['min_pulse_low_ns']:.3f} ns",
+         f"{slow['min_pulse_high_ns']:.3f}, {slow['min_pulse_low_ns']:.3f} ns"],
+        ["Leakage, mean of states", f"{typ['leakage_pw']:.1f} pW", f"{slow['leakage_pw']:.1f} pW"],
+    ]
+    lines += table(["Figure", "typ (tt, 1.2 V, 25 C)", "slow (ss, 1.08 V, 125 C)"], rows) + [""]
+
+    lines += ["## Measured in the last signoff run", ""]
+    try:
+        measured = results.values(Path(run) / "spec" / "values.csv")
+    except ValueError as error:
+        raise SheetError(str(error))
+    spec_rows, corners = results.specification(limits)
+    lines += table(["Row", "Value", "Unit", "Limit", "Status"], measured_rows(cell, spec_rows, corners, measured))
+    kit = kit_rows(run)
+    if kit:
+        lines += ["", f"The kit's own divider in the same run, under the same drive and load:", ""]
+        lines += table(["Cell", "Corner", "fmax", "Energy per output cycle"], kit)
+    return "\n".join(lines) + "\n"
