@@ -149,6 +149,21 @@ Findings of later work
        (43.5 um2) is reported beside signoff's figure.
      - README results.
 
+   * - 17
+     - DIV2S_X1 as drawn misses its rate and energy rows. The toggle bench reads
+       1.82 GHz and 86.6 fJ at tt and 1.04 GHz and 68.5 fJ at ss, against 4.2 GHz
+       and 60 fJ, and 2.3 GHz and 50 fJ. The extracted wiring, about 25 fF on the
+       signal nets and 3.7 fF on CLK alone, outweighs the gates of devices 0.15 to
+       0.45 um wide, and the loop passes through Q, which carries the next stage.
+     - high
+     - None found yet. Width sweeps of the drawn topology reached about 4.2 GHz at tt
+       before wiring. Five topologies (transmission-gate, clocked-inverter and mixed
+       latches, 24 devices, Q and Q_N off the loop) with 1.5 to 2 fF of wiring per net
+       reached 2.3 to 4.0 GHz at tt for 56 to 101 fJ. None met both rows. The rows
+       need a layout with much less wiring per net, or a latch with less clock load.
+     - The rows div2s_x1_fmax_* and div2s_x1_energy_* of every ``signoff run``, open
+       in signoff/pending with the figures.
+
 Second review of the plan
 -------------------------
 
@@ -164,7 +179,7 @@ built yet, so each rule is carried in signoff/pending until its part comes.
      - Severity
      - Fix
      - Covered by
-   * - 17
+   * - 18
      - Liberty limits CLK only by pulse widths measured with the other phase long, so
        timing analysis accepts a clock whose period the feedback cannot follow.
      - high
@@ -178,14 +193,14 @@ built yet, so each rule is carried in signoff/pending until its part comes.
        configuration check it by simulation in every ``signoff run``. ``make block``
        times the routed block against it with OpenSTA. The comparison with 1/fmax
        (step 4) is still open, as pending row plan:case:min_period.
-   * - 18
+   * - 19
      - The CML benches leave Q and Q_N open, so rate, swing and levels miss the load of
        the next block.
      - high
      - Load Q and Q_N with a second extracted identical block, measure with that load
        and count a rate only where the second block divides too.
      - Not built yet (step 8). Pending row plan:case:cml_bench_load.
-   * - 19
+   * - 20
      - One clock stop tests one of the four hold cases of a TSPC divider, and may pick
        the one that never loses its state.
      - medium

@@ -55,6 +55,7 @@ rebuilt check compares what is committed with what CI has just built.
 |---|---|
 | `dl gen CELL... --out build/` | draws the devices with the kit's Magic generators, places and wires them with klayout.db, and writes build/gds/CELL.gds (flat, one top cell), build/lef/CELL.lef and build/lef/dual_latch.lef (the site). An unknown cell, a missing Magic or kit, or a Magic run that fails stops it with one error line and no GDS or LEF |
 | `dl char [--corner typ] [--corner slow]` | runs `signoff extract`, then one ngspice process per corner on the extracted netlists, and writes build/lib/dual_latch_typ_1p20V_25C.lib, build/lib/dual_latch_slow_1p08V_125C.lib and build/verilog/CELL.v. doc/characterisation.rst says how each figure is measured |
+| `dl sheet CELL` | prints the datasheet: function, ports, the Liberty's headline figures at both corners, and the cell's rows as measured in the last `signoff run`, beside the kit flop measured in the same run |
 | `dl check CELL... --drc --lvs` | runs `signoff run signoff/dual-latch.toml --only drc,lvs` and prints the named cells' items. A missing or unreadable report, a cell with no item or a failing item gives a non-zero exit. `--report FILE` reads a report without running signoff |
 
 `--kit` names the kit under `$PDK_ROOT` for `dl gen` (default `ihp-sg13g2`).
@@ -82,23 +83,30 @@ The check results come from `signoff run signoff/dual-latch.toml` at commit
 | faults (non-inverted feedback, same clock phase, stale Liberty) | pass, each caught |
 | routed (fbdiv with four DIV2S_X1 among kit cells: kit DRC and LVS) | pass, 156 devices match (run at commit 473a9fc) |
 
+The toggle benches drive CLK from a kit inverter on its own supply and load Q
+with the CLK pin of an identical stage plus 2 fF. They measure DIV2S_X1 and the
+kit's sg13g2_dfrbp_1 wired as a toggle in the same `signoff run` (commit c2a33b9).
+
 | Figure | DIV2S_X1 | sg13g2_dfrbp_1 |
 |---|---|---|
 | placement area | 43.5 um2 | 52.6 um2 (kit LEF) |
 | area judged by the spec rows | 49.9 um2, the layout's bounding box with well overhang | |
-| CLK capacitance, typ | 7.0 fF rising, 6.2 fF falling | |
-| min_period, typ and slow | 0.519 ns and 0.838 ns | |
-| VDD energy per output cycle, 1 GHz ideal clock, 1 fF loads, typ | 57.4 fJ | |
+| highest toggle rate, tt | 1.82 GHz | 3.20 GHz |
+| highest toggle rate, ss | 1.04 GHz | 1.95 GHz |
+| energy per output cycle at a 1 GHz clock, tt | 86.6 fJ | 131.2 fJ |
+| energy per output cycle at a 1 GHz clock, ss | 68.5 fJ | 105.7 fJ |
+| CLK capacitance, typ (Liberty) | 7.0 fF rising, 6.2 fF falling | 3.0 fF, 2.5 fF (kit Liberty) |
+| min_period, typ and slow (Liberty) | 0.519 ns and 0.838 ns | |
 
-The figures of DIV2S_X1 come from the committed Liberty and the cross-check of
-`make test` (doc/characterisation.rst). The kit flop's rate and energy wait for the
-toggle benches, which measure both cells in one run. These figures already show
-that DIV2S_X1 as drawn misses the specification's rate (4.2 GHz at tt needs a
-period near 0.24 ns) and, once the clock pin's share is added, its energy (60 fJ
-at tt). The wiring of the double-height layout (about 30 fF) outweighs the
-transistors' gates.
-
-The spec rows and goals are open, and signoff/pending gives each with its reason.
+DIV2S_X1 takes 34% less energy per output cycle than the kit flop, but it toggles at
+57% of its rate. It misses the specification's rows for rate (4.2 GHz at tt, 2.3
+GHz at ss) and energy (60 fJ at tt, 50 fJ at ss). The wiring of the double-height
+layout, about 25 fF on the signal nets against a few fF of gates, sets both. A study
+of five latch topologies with 1.5 to 2 fF of wiring per net found none that meets
+both rows at once (doc/design_review.rst, finding 17). In the same run the kit
+flop's anchor figures (3.20 GHz and 116.6 fJ at tt, 1.95 GHz and 93.7 fJ at ss) lie
+inside the narrow rows that pin the benches, which `benches/kit_rows.py` judges
+because signoff refuses rows from a bench of kit cells alone.
 
 ## Layout of the repository
 
