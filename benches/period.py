@@ -21,4 +21,4 @@ except (crosscheck.CrossError, char.CharError, OSError) as error:
     sys.exit(f"period: {error}")
 for name, value in figures.items():
     print(f"{name} = {value}")
-print(f"min_period_ns = {crosscheck.liberty_figures(liberty)['min_period_ns']}")
+print(f"min_period_ns = {crosscheck.liberty_figures(liberty, cell)['min_period_ns']}")

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan and the specification were reviewed once before any design work, with
-concrete cases worked from the kit's models. The table keeps each finding, its fix,
-and the test or run that covers it. Where the part is not built yet, the last column
+The document "Design review of the plan" lists the cases that were found in the
+plan and the specification before any design work, with the fix of each. The table
+keeps each finding, its fix, and the test or run that covers it. Where the part is not built yet, the last column
 names the step of the plan that brings the cover, and signoff/pending lists it.
 
 .. list-table:: Findings on the plan

@@ -1,13 +1,12 @@
 """Second simulation of the figures signoff does not simulate"""
 
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import char, measure
+from . import char, liberty, measure
 
 TOLERANCE = 0.10
 PERIOD_FACTORS = {"divides_above": 1.05, "divides_below": 0.8}
@@ -17,30 +16,11 @@ class CrossError(Exception):
     pass
 
 
-def liberty_figures(path):
-    """Read min_period and the energies at the first grid point of a dual_latch Liberty."""
-    text = Path(path).read_text()
-    number = r"([0-9.eE+-]+)"
-
-    def section(start, end=None):
-        if start not in text:
-            raise CrossError(f"{path}: no {start}")
-        return text[text.index(start):text.index(end) if end and end in text else len(text)]
-
-    def first(pattern, where):
-        match = re.search(pattern, where, re.S)
-        if match is None:
-            raise CrossError(f"{path}: no {pattern.split(' ')[0]}")
-        return float(match.group(1))
-
-    def power(where, kind):
-        return first(kind + r" \(\w+\) \{.*?values \( \\\s*\"" + number, where)
-
-    pin_q, pin_clk = section("pin (Q)", "pin (Q_N)"), section("pin (CLK)")
-    return {"min_period_ns": first(r"min_period : " + number, text),
-            "q_rise_pj": power(pin_q, "rise_power"), "q_fall_pj": power(pin_q, "fall_power"),
-            "clk_fall_pj": power(pin_clk, "fall_power"),
-            "leakage_pw": first(r"cell_leakage_power : " + number, text)}
+def liberty_figures(path, cell="DIV2S_X1"):
+    try:
+        return liberty.read_figures(path, cell)
+    except liberty.ReadError as error:
+        raise CrossError(str(error))
 
 
 def rising_edges(time, value, level, start, stop):
@@ -93,7 +73,7 @@ def period_figures(plan, netlist, corner, liberty, run_dir, header=None):
     """Whether the cell divides at 1.05 and at 0.8 times its Liberty min_period."""
     run_dir = Path(run_dir)
     char.copy_spiceinit(run_dir)
-    min_period = liberty_figures(liberty)["min_period_ns"]
+    min_period = liberty_figures(liberty, plan.name)["min_period_ns"]
     figures = {}
     for name, factor in PERIOD_FACTORS.items():
         period = min_period * factor

@@ -1,6 +1,7 @@
 """Liberty writer"""
 
 import math
+import re
 from pathlib import Path
 
 EDGE_TYPES = ("rising_edge", "falling_edge")
@@ -324,3 +325,50 @@ def write(path, data):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+class ReadError(ValueError):
+    pass
+
+
+def read_figures(path, cell):
+    """Read back one cell's headline figures from a Liberty this module wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadError(f"no Liberty {path}")
+    text = path.read_text()
+    start = text.find(f"cell ({cell})")
+    if start < 0:
+        raise ReadError(f"{path} has no cell {cell}")
+    body = text[start:]
+    value = r"([-+0-9.eE]+)"
+
+    def pin(name):
+        if f"pin ({name})" not in body:
+            raise ReadError(f"{path}: {cell} has no pin {name}")
+        return body[body.index(f"pin ({name})"):]
+
+    def one(pattern, where):
+        match = re.search(pattern, where, re.S)
+        if match is None:
+            raise ReadError(f"{path}: no {pattern.split(' ')[0]} for {cell}")
+        return float(match.group(1))
+
+    def first(kind, where):
+        return one(kind + r" \(\w+\) \{.*?values \( \\\s*\"" + value, where)
+
+    pin_q, pin_clk = pin("Q"), pin("CLK")
+    return {
+        "area": one(r"area : " + value, body),
+        "leakage_pw": one(r"cell_leakage_power : " + value, body),
+        "clk_rise_capacitance_ff": one(r"rise_capacitance : " + value, pin_clk) * 1e3,
+        "clk_fall_capacitance_ff": one(r"fall_capacitance : " + value, pin_clk) * 1e3,
+        "min_period_ns": one(r"min_period : " + value, pin_clk),
+        "min_pulse_high_ns": first("rise_constraint", pin_clk),
+        "min_pulse_low_ns": first("fall_constraint", pin_clk),
+        "clk_fall_pj": first("fall_power", pin_clk),
+        "q_rise_ns": first("cell_rise", pin_q),
+        "q_fall_ns": first("cell_fall", pin_q),
+        "q_rise_pj": first("rise_power", pin_q),
+        "q_fall_pj": first("fall_power", pin_q),
+    }

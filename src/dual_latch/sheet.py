@@ -1,9 +1,8 @@
 """Cell datasheet"""
 
-import re
 from pathlib import Path
 
-from . import char, results
+from . import char, liberty, results
 from .generate import plan_for
 
 FUNCTIONS = {
@@ -20,39 +19,10 @@ class SheetError(Exception):
 
 
 def liberty_figures(path, cell):
-    """Read one cell's headline figures from a dual_latch Liberty."""
-    path = Path(path)
-    if not path.is_file():
-        raise SheetError(f"no Liberty {path}")
-    text = path.read_text()
-    start = text.find(f"cell ({cell})")
-    if start < 0:
-        raise SheetError(f"{path} has no cell {cell}")
-    body = text[start:]
-    number = r"([-+0-9.eE]+)"
-
-    def one(pattern, where=body):
-        match = re.search(pattern, where, re.S)
-        if match is None:
-            raise SheetError(f"{path}: no {pattern.split(' ')[0]} for {cell}")
-        return float(match.group(1))
-
-    def first_value(kind, where):
-        return one(kind + r" \(\w+\) \{.*?values \( \\\s*\"" + number, where)
-
-    pin_q = body[body.index("pin (Q)"):]
-    pin_clk = body[body.index("pin (CLK)"):]
-    return {
-        "area": one(r"area : " + number),
-        "leakage_pw": one(r"cell_leakage_power : " + number),
-        "clk_rise_capacitance_ff": one(r"rise_capacitance : " + number, pin_clk) * 1e3,
-        "clk_fall_capacitance_ff": one(r"fall_capacitance : " + number, pin_clk) * 1e3,
-        "min_period_ns": one(r"min_period : " + number, pin_clk),
-        "min_pulse_high_ns": first_value("rise_constraint", pin_clk),
-        "min_pulse_low_ns": first_value("fall_constraint", pin_clk),
-        "q_rise_ns": first_value("cell_rise", pin_q),
-        "q_fall_ns": first_value("cell_fall", pin_q),
-    }
+    try:
+        return liberty.read_figures(path, cell)
+    except liberty.ReadError as error:
+        raise SheetError(str(error))
 
 
 def table(header, rows):
