@@ -15,8 +15,8 @@ is in signoff/pending.
      - Wall time
      - Commit
    * - this machine under ``taskset -c 0,1`` (2 cores)
-     - 4 min 6 s
-     - ed344f7
+     - 4 min 47 s
+     - 8729c3c
 
 ``make test`` prints the time of each step as it ends. In that run they were:
 
@@ -26,17 +26,17 @@ is in signoff/pending.
    * - Step
      - Time
    * - unit tests
-     - 2 s
+     - 3 s
    * - ``dl gen``
      - 1 s
    * - ``dl char``, both corners side by side
-     - 102 s
+     - 77 s
    * - energy cross-check
-     - 7 s
-   * - virtual environment and ``make block``
-     - 84 s together, the rest of the run, not timed apart
-   * - ``signoff run``
-     - 51 s
+     - 6 s
+   * - ``signoff run``, with the toggle and period benches at both corners
+     - 134 s
+   * - virtual environment, ``make block`` and the stand-in for the kit rows
+     - 66 s together, the rest of the run, not timed apart
 
 The first runs of the project, with only the drawn checks, took 44 s on 2 cores
-(commit 5b7ceec).
+(commit 5b7ceec). The plan's budget is 60 minutes on 2 cores.
