@@ -31,8 +31,9 @@ separate inverter makes Q_N, which feeds the first latch. The cell is 12 sites w
 
 - The IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
 - Magic, Netgen, KLayout and ngspice on `PATH`.
-- Python 3.10 or newer. The make targets make a virtual environment in `.venv` and
-  install the package with its one registry dependency, the klayout module.
+- Python 3.11 or newer. The make targets make a virtual environment in `.venv` and
+  install the package with the registry packages it imports: klayout and numpy, and
+  pytest for the tests.
 - `signoff`, the project's sign-off command. The project does not write or wrap its
   checks. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until then the
   run ends in SIGNOFF OPEN with every failing item listed in signoff/pending.
@@ -46,8 +47,9 @@ separate inverter makes Q_N, which feeds the first latch. The cell is 12 sites w
 | `make block` | places and routes the test block fbdiv with OpenROAD-flow-scripts and writes build/block/6_final.odb and 6_final.gds (doc/block.rst) |
 
 CI runs `bash .ci/run`, which checks that the tools are there and calls `make test`.
-`make views` copies the built LEF, Liberty and Verilog to lef/, lib/ and cells/ for commit. CI never runs it, so the
-rebuilt check compares what is committed with what CI has just built.
+`make views` copies the built LEF, Liberty and Verilog to lef/, lib/ and cells/ for
+commit. CI never runs it, so the rebuilt check compares what is committed with what
+CI has just built.
 
 ## The dl command
 
@@ -67,8 +69,9 @@ check that signoff makes.
 
 ## Results
 
-The check results come from `signoff run signoff/dual-latch.toml` at commit
-47f9155 on this machine, which ended in SIGNOFF OPEN.
+The results come from the `signoff run signoff/dual-latch.toml` of a CI run on a
+fresh clone at commit 8729c3c, on this machine pinned to two cores, which ended in
+SIGNOFF OPEN with every open item in signoff/pending.
 
 | Check | DIV2S_X1 |
 |---|---|
@@ -81,11 +84,11 @@ The check results come from `signoff run signoff/dual-latch.toml` at commit
 | arcs (delays and slews within 0.5% of signoff's ngspice runs) | pass |
 | rebuilt (lef/, lib/, cells/*.v) | pass |
 | faults (non-inverted feedback, same clock phase, stale Liberty) | pass, each caught |
-| routed (fbdiv with four DIV2S_X1 among kit cells: kit DRC and LVS) | pass, 156 devices match (run at commit 473a9fc) |
+| routed (fbdiv with four DIV2S_X1 among kit cells: kit DRC and LVS) | pass, 156 devices match |
 
 The toggle benches drive CLK from a kit inverter on its own supply and load Q
 with the CLK pin of an identical stage plus 2 fF. They measure DIV2S_X1 and the
-kit's sg13g2_dfrbp_1 wired as a toggle in the same `signoff run` (commit c2a33b9).
+kit's sg13g2_dfrbp_1 wired as a toggle in the same `signoff run`.
 
 | Figure | DIV2S_X1 | sg13g2_dfrbp_1 |
 |---|---|---|
