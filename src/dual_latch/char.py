@@ -160,7 +160,7 @@ def search_lines(key, slew, low, high, setup, check):
     return lines
 
 
-def width_search(key, slew, plan, vdd):
+def width_search(key, slew, vdd):
     """Shortest CLK high (or low) pulse after which the outputs still toggle."""
     ramp = slew * RAMP_PER_SLEW
     long = SETTLE_NS + ramp
@@ -196,7 +196,7 @@ def period_search(slew, vdd):
     return search_lines("min_period", slew, f"{max(0.08, 2.2 * ramp)}e-9", "2e-9", setup, check)
 
 
-def control_script(cells, folder, corner):
+def control_script(cells, corner):
     lines = [f"* dl char {corner.name}", ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames"]
     for plan in cells:
@@ -207,8 +207,8 @@ def control_script(cells, folder, corner):
                 lines += run_lines(table_point(slew, load), f"{name}_table_{i}_{j}.txt")
         lines += run_lines(leakage_point(), f"{name}_leakage.txt")
         for slew in SLEWS_NS:
-            lines += width_search("mpw_high", slew, plan, corner.vdd)
-            lines += width_search("mpw_low", slew, plan, corner.vdd)
+            lines += width_search("mpw_high", slew, corner.vdd)
+            lines += width_search("mpw_low", slew, corner.vdd)
         lines += [f"source bench_{name}_period.cir"]
         for slew in SLEWS_NS[:PERIOD_SLEWS]:
             lines += period_search(slew, corner.vdd)
@@ -236,7 +236,7 @@ def write_run(cells, corner, run_dir, extracted):
         netlist = (extracted / f"{plan.name}.spice").resolve()
         (run_dir / f"bench_{plan.name}_edges.cir").write_text(bench(plan, netlist, corner, EDGES))
         (run_dir / f"bench_{plan.name}_period.cir").write_text(bench(plan, netlist, corner, PULSES))
-    (run_dir / "run.sp").write_text(control_script(cells, run_dir, corner))
+    (run_dir / "run.sp").write_text(control_script(cells, corner))
 
 
 def start_run(run_dir):
