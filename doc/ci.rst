@@ -17,6 +17,9 @@ is in signoff/pending.
    * - this machine under ``taskset -c 0,1`` (2 cores)
      - 4 min 47 s
      - 8729c3c
+   * - this machine, 8 cores
+     - 4 min 14 s
+     - c4a9d69
 
 ``make test`` prints the time of each step as it ends. In that run they were:
 
