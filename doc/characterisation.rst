@@ -156,6 +156,8 @@ Time
 ----
 
 ``dl char`` for both corners took 97 s of wall time on 2 cores
-(``taskset -c 0,1``) and 100 to 120 s on this machine's 8 cores, since each corner
-runs on one thread. Both were measured before ``min_period`` was limited to the two
-sharpest transitions, which removed 8 of the runs.
+(``taskset -c 0,1``), measured before ``min_period`` was limited to the two
+sharpest transitions, which removed 8 of the runs. Inside the CI runs of
+doc/ci.rst it took 77 s on 2 cores (commit 8729c3c) and 75 s on 8 cores (commit
+c4a9d69). The two corners run side by side on one thread each, so more cores do
+not shorten it.
