@@ -24,24 +24,15 @@ def test_check_fails_on_failing_item(capsys):
     assert "fail  lvs DIV2S_X1: XN7" in capsys.readouterr().out
 
 
-def test_check_fails_on_missing_report(tmp_path, capsys):
-    assert check(tmp_path / "report.json") == 1
-    assert "no report" in capsys.readouterr().err
-
-
-def test_check_fails_on_garbled_report(capsys):
-    assert check(CASES / "report_garbled.json") == 1
-    assert "unreadable report" in capsys.readouterr().err
-
-
-def test_check_fails_on_cell_with_no_item(capsys):
-    assert check(CASES / "report_other_cell.json") == 1
-    assert "fail  drc DIV2S_X1: no item" in capsys.readouterr().out
-
-
-def test_check_fails_on_missing_check(capsys):
-    assert check(CASES / "report_no_lvs.json") == 1
-    assert "fail  lvs: not in the report" in capsys.readouterr().out
+@pytest.mark.parametrize("report, stream, text", [
+    ("missing.json", "err", "no report"),
+    ("report_garbled.json", "err", "unreadable report"),
+    ("report_other_cell.json", "out", "fail  drc DIV2S_X1: no item"),
+    ("report_no_lvs.json", "out", "fail  lvs: not in the report"),
+])
+def test_check_fails_on_a_bad_report(report, stream, text, capsys):
+    assert check(CASES / report) == 1
+    assert text in getattr(capsys.readouterr(), stream)
 
 
 def test_check_needs_a_check(capsys):
@@ -73,27 +64,16 @@ def test_gen_without_pdk_root(tmp_path, monkeypatch, capsys):
     assert "PDK_ROOT is not set" in capsys.readouterr().err
 
 
-def test_gen_failing_magic_leaves_nothing(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("code, text", [(3, "Magic exited with 3"), (0, "Magic wrote no GDS")])
+def test_gen_bad_magic_run_leaves_nothing(tmp_path, monkeypatch, capsys, code, text):
     fake = tmp_path / "bin"
     fake.mkdir()
-    (fake / "magic").write_text("#!/bin/sh\nexit 3\n")
+    (fake / "magic").write_text(f"#!/bin/sh\nexit {code}\n")
     (fake / "magic").chmod(0o755)
     monkeypatch.setenv("PATH", str(fake))
     out = tmp_path / "out"
     assert main(["gen", "DIV2S_X1", "--out", str(out)]) == 1
-    assert "Magic exited with 3" in capsys.readouterr().err
-    assert not list(out.rglob("*.gds")) and not list(out.rglob("*.lef"))
-
-
-def test_gen_magic_without_gds(tmp_path, monkeypatch, capsys):
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    (fake / "magic").write_text("#!/bin/sh\nexit 0\n")
-    (fake / "magic").chmod(0o755)
-    monkeypatch.setenv("PATH", str(fake))
-    out = tmp_path / "out"
-    assert main(["gen", "DIV2S_X1", "--out", str(out)]) == 1
-    assert "Magic wrote no GDS" in capsys.readouterr().err
+    assert text in capsys.readouterr().err
     assert not list(out.rglob("*.gds")) and not list(out.rglob("*.lef"))
 
 

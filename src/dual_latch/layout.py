@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import devices, template as tp
+from . import devices, lef, template as tp
 
 DBU = 0.001
 
@@ -371,10 +371,9 @@ class RowCellBuilder:
         out.label("VDD", middle, tp.VDD_RAIL_Y)
         for y in tp.VSS_RAILS_Y:
             out.label("VSS", middle, y)
-        metal = out.region("Metal1")
-        for text in out.cell.shapes(out.layer["Metal1.text"]).each():
-            point = text.text.trans.disp
-            touched = metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
-            if touched.is_empty():
-                raise devices.GenerationError(f"{self.plan.name}: label {text.text.string} on no Metal1")
-            out.cell.shapes(out.layer["Metal1.pin"]).insert(touched)
+        try:
+            pins = lef.pin_regions(out.layout, out.cell)
+        except ValueError as error:
+            raise devices.GenerationError(str(error))
+        for region in pins.values():
+            out.cell.shapes(out.layer["Metal1.pin"]).insert(region)
