@@ -10,9 +10,9 @@ define timed
 	@start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all install unit cells char crosscheck signoff kitrows pending test views clean
+.PHONY: all install unit cells char crosscheck signoff pending test views clean
 
-all: cells char block signoff kitrows pending
+all: cells char block signoff pending
 
 install: $(BIN)/dl
 
@@ -36,15 +36,11 @@ crosscheck: char
 signoff: char block
 	$(call timed,PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $(CONFIG))
 
-# Stand in for the kit rows, which signoff refuses
-kitrows: signoff
-	$(BIN)/python benches/kit_rows.py
-
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit cells char crosscheck block signoff kitrows pending
+test: unit cells char crosscheck block signoff pending
 
 # Copy the built views for commit; CI never runs this
 views:

@@ -1,7 +1,9 @@
 """Toggle bench post script"""
 
 # The setup drive prints its figures unprefixed, as the spec rows read them;
-# any other setup prints them with its name in front.
+# any other setup prints them with its name in front. A setup that does not
+# divide where it is measured drops only its own figures, so the kit flop's rows
+# survive a failing cell. A missing or garbled file voids the whole run.
 
 import bisect
 import math
@@ -112,23 +114,42 @@ def energy_per_cycle(columns):
     return energy, len(edges) - 1
 
 
-def deck_figure(folder, name):
+DECK_LINE = re.compile(rf"^tog: (\w+) (fmax_ghz|energy_fj) ({NUMBER})\s*$")
+BOTTOM_LINE = re.compile(rf"^tog: (\w+) does not divide at its bracket bottom ({NUMBER}) GHz\s*$")
+
+
+def deck_results(folder):
+    """What the deck reports of each setup: fmax_ghz or bottom_ghz, and energy_fj."""
     try:
         text = (folder / "run.log").read_text(errors="replace")
     except OSError as error:
         raise PostError(f"{folder / 'run.log'}: {error.strerror}") from None
-    found = re.findall(rf"(?m)^{name} = ({NUMBER})\s*$", text)
-    if not found:
-        raise PostError(f"run.log prints no {name}")
-    return float(found[-1])
+    results = {}
+    for line in text.splitlines():
+        if match := DECK_LINE.match(line):
+            results.setdefault(match[1], {})[match[2]] = float(match[3])
+        elif match := BOTTOM_LINE.match(line):
+            results.setdefault(match[1], {})["bottom_ghz"] = float(match[2])
+    return results
 
 
-def figures(folder, setup):
-    prefix = "" if setup == "drive" else f"{setup}_"
-    found = {}
+def note(text):
+    print(f"tog_post: {text}", file=sys.stderr)
+
+
+def rate_figures(folder, setup, result):
+    """fmax and the edge counts at 0.95 and 1.05 times it; no fmax where 0.95 does not divide."""
+    if "fmax_ghz" in result and "bottom_ghz" in result:
+        raise PostError(f"run.log reports both an fmax and a failing bracket bottom for {setup}")
+    if "bottom_ghz" in result:
+        note(f"{setup} does not divide at the bottom of its bracket, {result['bottom_ghz']:.4g} GHz, so it has no fmax")
+        return {}
+    if "fmax_ghz" not in result:
+        raise PostError(f"run.log reports neither an fmax nor a failing bracket bottom for {setup}")
 
     # Count output edges at 0.95 and 1.05 times fmax
-    fmax = deck_figure(folder, f"{prefix}fmax_ghz")
+    fmax = result["fmax_ghz"]
+    counts = {}
     for factor, word in FACTORS.items():
         path = folder / f"tog_{setup}_at_{factor}.txt"
         columns = read_waveform(path, ("time", "clock", "output", "supply"))
@@ -137,35 +158,49 @@ def figures(folder, setup):
         if abs(frequency / (float(factor) * fmax) - 1) > 0.01:
             raise PostError(f"{path.name}: the clock runs at {frequency:.4g} GHz, not {factor} times {fmax:.4g} GHz")
         divides, edges = divides_by_two(columns["time"], columns["clock"], columns["output"], level)
-        print(f"tog_post: {setup} at {frequency:.4g} GHz has {edges} output edges in its last "
-              f"{2 * CYCLES + 2} clock cycles and {'divides' if divides else 'does not divide'} by 2", file=sys.stderr)
-        if factor == "0.95" and not divides:
-            raise PostError(f"{setup} does not divide by 2 at 0.95 times its fmax of {fmax:.4g} GHz")
-        found[f"{prefix}divides_at_{word}"] = int(divides)
+        note(f"{setup} at {frequency:.4g} GHz has {edges} output edges in its last "
+             f"{2 * CYCLES + 2} clock cycles and {'divides' if divides else 'does not divide'} by 2")
+        counts[f"divides_at_{word}"] = int(divides)
+    if not counts["divides_at_0p95"]:
+        note(f"{setup} does not divide by 2 at 0.95 times its bisected fmax of {fmax:.4g} GHz, so it has no fmax")
+        return counts
+    return {"fmax_ghz": fmax, **counts}
+
+
+def energy_figures(folder, setup, result):
+    """The deck's energy and its difference from a second integration; none where the run does not divide."""
+    if "energy_fj" not in result:
+        raise PostError(f"run.log reports no energy_fj for {setup}")
+    columns = read_waveform(folder / f"tog_{setup}_energy.txt", ("time", "clock", "output", "supply"))
+    if not divides_by_two(columns["time"], columns["clock"], columns["output"], columns["supply"][0] / 2)[0]:
+        note(f"{setup} does not divide by 2 in the 1 GHz energy run, so it has no energy figure")
+        return {}
 
     # Integrate the saved supply currents again
-    path = folder / f"tog_{setup}_energy.txt"
-    columns = read_waveform(path, ("time", "clock", "output", "supply"))
-    if not divides_by_two(columns["time"], columns["clock"], columns["output"], columns["supply"][0] / 2)[0]:
-        raise PostError(f"{setup} does not divide by 2 in the energy run, so its energy per output cycle means nothing")
     energy, cycles = energy_per_cycle(columns)
-    deck = deck_figure(folder, f"{prefix}energy_fj")
-    print(f"tog_post: {setup} draws {energy * 1e15:.4g} fJ per output cycle over {cycles} cycles, "
-          f"the deck {deck:.4g} fJ", file=sys.stderr)
-    found[f"{prefix}energy_check_pct"] = (deck - energy * 1e15) / (energy * 1e15) * 100
-    return found
+    deck = result["energy_fj"]
+    note(f"{setup} draws {energy * 1e15:.4g} fJ per output cycle over {cycles} cycles, the deck {deck:.4g} fJ")
+    return {"energy_fj": deck, "energy_check_pct": (deck - energy * 1e15) / (energy * 1e15) * 100}
+
+
+def figures(folder, setup, results):
+    prefix = "" if setup == "drive" else f"{setup}_"
+    result = results.get(setup, {})
+    found = rate_figures(folder, setup, result) | energy_figures(folder, setup, result)
+    return {prefix + name: value for name, value in found.items()}
 
 
 def main(argv):
     if not argv:
-        sys.exit("tog_post: name the setups, such as drive anchor")
+        sys.exit("tog_post: name the setups, such as drive kit kit_anchor")
     if "SIGNOFF_DIR" not in os.environ:
         sys.exit("tog_post: SIGNOFF_DIR is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
     found = {}
     try:
+        results = deck_results(folder)
         for setup in argv:
-            found |= figures(folder, setup)
+            found |= figures(folder, setup, results)
     except PostError as error:
         sys.exit(f"tog_post: {error}")
     for name, value in found.items():

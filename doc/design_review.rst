@@ -50,19 +50,19 @@ names the step of the plan that brings the cover, and signoff/pending lists it.
      - The kit flop has its own bench, pinned in the anchor setup by narrow rows.
        Cell rows are absolute per corner. The post script finds its window from the
        saved output edges.
-     - The benches tog_kit and tog_div2s_x1 run in every ``signoff run``. signoff
-       refuses the kit rows because tog_kit holds only kit cells, so
-       benches/kit_rows.py holds tog_kit's figures to rows kit_* after each run (tt
-       anchor 3.20 GHz and 116.6 fJ, ss 1.95 GHz and 93.7 fJ). The post script's hand
-       case with ideal switches reads 14.41 fJ. The same case on the kit inverter
-       reads 15.4 fJ and is a listed miss in signoff/pending.
+     - The bench tog_div2s_x1 measures the kit flop beside DIV2S_X1 in every
+       ``signoff run``, under the cells' drive and load and in the anchor setup, and
+       signoff judges the rows kit_* from it. At commit 529cb5d the anchor figures
+       were 3.20 GHz and 116.6 fJ at tt and 1.95 GHz and 93.7 fJ at ss (finding 21).
+       The post script's hand case with ideal switches reads 14.41 fJ. The same case
+       on the kit inverter reads 15.4 fJ and is a listed miss in signoff/pending.
    * - 6
      - Signed figures meeting a lone max only by being negative fail.
      - high
      - Two-sided rows for the energy checks and the NKA step.
      - Rows *_energy_check and cml_nka_step are two-sided in the locked specification.
-       tog_div2s_x1 reads -0.18% at tt and 0.35% at ss. The stand-in for the kit
-       rows has tests just past both bounds. The CML rows come with step 8.
+       tog_div2s_x1 reads -0.18% at tt and 0.35% at ss for the cell. The CML rows
+       come with step 8.
    * - 7
      - ``dl char`` overwrote the committed views, so rebuilt compared a file with
        itself.
@@ -163,6 +163,19 @@ Findings of later work
        need a layout with much less wiring per net, or a latch with less clock load.
      - The rows div2s_x1_fmax_* and div2s_x1_energy_* of every ``signoff run``, open
        in signoff/pending with the figures.
+   * - 21
+     - The kit flop had a bench of its own, tog_kit, and signoff refused every row
+       on it ("bench tog_kit holds only kit cells, and a binding row is about one of
+       this configuration's"). The rows were carried as 'tool:' rows with a script
+       of the project, benches/kit_rows.py, judging them in signoff's place. signoff
+       applies that rule by design, so these were design items and not faults of
+       the command.
+     - high
+     - The kit flop is measured inside tog_div2s_x1, beside DIV2S_X1 on its own
+       supplies, under the same drive and load and in the anchor setup, and the
+       rows read tog_div2s_x1.kit_* figures. tog_kit, benches/kit_rows.py, its tests
+       and the 'tool:' rows are removed.
+     - The rows kit_* and the goals div2s_x1_* of every ``signoff run``.
 
 Second review of the plan
 -------------------------

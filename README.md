@@ -86,9 +86,12 @@ SIGNOFF OPEN with every open item in signoff/pending.
 | faults (non-inverted feedback, same clock phase, stale Liberty) | pass, each caught |
 | routed (fbdiv with four DIV2S_X1 among kit cells: kit DRC and LVS) | pass, 156 devices match |
 
-The toggle benches drive CLK from a kit inverter on its own supply and load Q
-with the CLK pin of an identical stage plus 2 fF. They measure DIV2S_X1 and the
-kit's sg13g2_dfrbp_1 wired as a toggle in the same `signoff run`.
+The toggle bench tog_div2s_x1 drives CLK from a kit inverter on its own supply and
+loads Q with the CLK pin of an identical stage plus 2 fF. It measures DIV2S_X1 and,
+beside it on their own supplies, the kit's sg13g2_dfrbp_1 wired as a toggle under
+the same drive and load and in the anchor setup (an ideal 20 ps clock and 2 fF).
+signoff judges the kit flop's rows and the ratios of the cell to the kit from the
+same run.
 
 | Figure | DIV2S_X1 | sg13g2_dfrbp_1 |
 |---|---|---|
@@ -108,8 +111,7 @@ layout, about 25 fF on the signal nets against a few fF of gates, sets both. A s
 of five latch topologies with 1.5 to 2 fF of wiring per net found none that meets
 both rows at once (doc/design_review.rst, finding 17). In the same run the kit
 flop's anchor figures (3.20 GHz and 116.6 fJ at tt, 1.95 GHz and 93.7 fJ at ss) lie
-inside the narrow rows that pin the benches, which `benches/kit_rows.py` judges
-because signoff refuses rows from a bench of kit cells alone.
+inside the narrow rows that pin the benches.
 
 ## Layout of the repository
 
