@@ -88,3 +88,28 @@ benches' figures beside the kit flop's. DIV2S_X1 takes about a third less energy
 output cycle than sg13g2_dfrbp_1 wired as a toggle, and toggles at a little over half
 its rate. It misses the specification's rate and energy rows, as signoff/pending and
 finding 17 of doc/design_review.rst record.
+
+Attempts at the rate and energy rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DIV2S_X1 misses the rows div2s_x1_fmax_tt (4.2 GHz), div2s_x1_fmax_ss (2.3 GHz),
+div2s_x1_energy_tt (60 fJ) and div2s_x1_energy_ss (50 fJ). Each design attempt at
+them is a distinct circuit or drawing, extracted and measured by ``signoff run`` in
+tog_div2s_x1, and is listed here with the commit of its run. The rows stay open in
+signoff/pending until a design meets them.
+
+.. list-table:: Attempts
+   :header-rows: 1
+
+   * - #
+     - Circuit and drawing
+     - tt rate and energy
+     - ss rate and energy
+     - Run
+   * - 1
+     - The circuit above, each transistor a separate device with its own contacted
+       diffusion, NMOS at the VSS rails and PMOS at the VDD rail, Metal2 over both
+       rows (14.7 fF of extracted wiring)
+     - 1.82 GHz, 86.6 fJ
+     - 1.04 GHz, 68.5 fJ
+     - ``signoff run`` in CI at commit ede1bc3

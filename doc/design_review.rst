@@ -21,7 +21,7 @@ names the step of the plan that brings the cover, and signoff/pending lists it.
      - high
      - The clock levels equal the data levels (VDD and VDD - 0.3 V), so Q and Q_N of
        one block drive the next block's clock directly.
-     - Not built yet (step 8). A DC run at ss before layout, and the rows cml_*_swing
+     - Not built yet (step 10). A DC run at ss before layout, and the rows cml_*_swing
        and cml_*_tail_vds.
    * - 2
      - CML swing at ss falls to about 200 mV with IBIAS referred to VDD and the stack
@@ -29,7 +29,7 @@ names the step of the plan that brings the cover, and signoff/pending lists it.
      - high
      - IBIAS from a fixed reference across an rppd resistor. Pairs at 50 uA/um or less,
        sized at ss first, with a tail drain-source voltage of 0.12 V or more.
-     - Not built yet (step 8). ``signoff sim --schematic`` of cml_ka and cml_nka at ss
+     - Not built yet (step 10). ``signoff sim --schematic`` of cml_ka and cml_nka at ss
        before layout, and the rows cml_*_swing and cml_*_tail_vds.
    * - 3
      - A correct DIV2CML_KA would swing 350 mV, over the 345 mV limit, and the step
@@ -37,13 +37,13 @@ names the step of the plan that brings the cover, and signoff/pending lists it.
      - high
      - Both blocks are designed for 300 mV peak. ka_step_mv is the drop of Q's high
        level in the hold phase (about 43 mV).
-     - Not built yet (step 8). Rows cml_ka_swing and cml_ka_step, and a test of the
+     - Not built yet (step 10). Rows cml_ka_swing and cml_ka_step, and a test of the
        measurement just under 25 mV.
    * - 4
      - The keep-alive cut could not be caught by the max-only current row.
      - medium
      - One fault entry with ``fails = "spec:cml_ka_step"``.
-     - Not built yet (step 8). The faults check on the keep-alive patch.
+     - Not built yet (step 10). The faults check on the keep-alive patch.
    * - 5
      - Ratios to a kit figure from the same code cancel a shared factor of 2.
      - high
@@ -62,7 +62,7 @@ names the step of the plan that brings the cover, and signoff/pending lists it.
      - Two-sided rows for the energy checks and the NKA step.
      - Rows *_energy_check and cml_nka_step are two-sided in the locked specification.
        tog_div2s_x1 reads -0.18% at tt and 0.35% at ss for the cell. The CML rows
-       come with step 8.
+       come with step 10.
    * - 7
      - ``dl char`` overwrote the committed views, so rebuilt compared a file with
        itself.
@@ -75,7 +75,7 @@ names the step of the plan that brings the cover, and signoff/pending lists it.
      - The CML logic check drives CLK = CLK_N with IBIAS open.
      - medium
      - ``legal = "CLK ^ CLK_N"``, VDD-relative levels and a bias fixture.
-     - Not built yet (step 8). The logic check of both CML blocks.
+     - Not built yet (step 10). The logic check of both CML blocks.
    * - 9
      - CI overran 60 minutes on 2 cores.
      - high
@@ -86,13 +86,13 @@ names the step of the plan that brings the cover, and signoff/pending lists it.
      - The TSPC fmin row at 200 MHz could not fail.
      - medium
      - fmin from the hold time, row at 5 MHz or less at ss.
-     - Not built yet (step 5). Rows div2t_x*_fmin and a hand estimate of node charge
+     - Not built yet (step 6). Rows div2t_x*_fmin and a hand estimate of node charge
        over leakage.
    * - 11
      - DIV23_X1's divide-by-3 energy compared unlike cycles.
      - medium
      - Energy in divide-by-2, fmax the lower of the two modes.
-     - Not built yet (step 6). Rows div23_x1_energy_*.
+     - Not built yet (step 7). Rows div23_x1_energy_*.
    * - 12
      - Area limits left too little room for unshared diffusion.
      - medium
@@ -204,19 +204,152 @@ built yet, so each rule is carried in signoff/pending until its part comes.
        ``dl char`` now writes min_period at both corners (0.519 ns at typ), and the
        rows div2s_x1_min_period_holds and div2s_x1_min_period_tight of the project's
        configuration check it by simulation in every ``signoff run``. ``make block``
-       times the routed block against it with OpenSTA. The comparison with 1/fmax
-       (step 4) is still open, as pending row plan:case:min_period.
+       times the routed block against it with OpenSTA. The goal
+       div2s_x1_min_period_times_fmax_tt compares it with 1/fmax from
+       tog_div2s_x1 in the same run (0.945 at commit 529cb5d, bounds 0.8 to 1.2).
    * - 19
      - The CML benches leave Q and Q_N open, so rate, swing and levels miss the load of
        the next block.
      - high
      - Load Q and Q_N with a second extracted identical block, measure with that load
        and count a rate only where the second block divides too.
-     - Not built yet (step 8). Pending row plan:case:cml_bench_load.
+     - Not built yet (step 10). Pending row plan:case:cml_bench_load.
    * - 20
      - One clock stop tests one of the four hold cases of a TSPC divider, and may pick
        the one that never loses its state.
      - medium
      - Stop CLK low and high with Q low and high, restart to confirm the state, and
        take fmin from the shortest hold.
-     - Not built yet (step 5). Pending row plan:case:tspc_hold_four_stops.
+     - Not built yet (step 6). Pending row plan:case:tspc_hold_four_stops.
+
+Review of the drawing rules, the kit bench move and the CML plan
+----------------------------------------------------------------
+
+The plan was changed after the first cells were built: the kit flop moved into
+tog_div2s_x1, compact drawing rules were set, a rule for rows missed by three
+attempts was added and the CML plan was renewed. The document "Design review of the
+plan" records the findings on that change as L1 to L13, with schematic studies at
+compact-layout parasitics. Each is kept here with its cover.
+
+.. list-table:: Findings on the changed plan
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The post script of the toggle benches stopped at the first error of any
+       setup, so a cell that divides up to 0.98 GHz at ss would fail its 1 GHz energy
+       run and void the kit's rows and every ratio of that run.
+     - high
+     - The deck reports each setup on its own and the post script prints each
+       setup's figures on their own, fmax before energy. A setup that does not divide
+       where it is measured drops only its own figures. A missing or garbled file
+       still voids the run.
+     - tests/test_tog_post.py: test_cell_that_fails_its_energy_run_keeps_its_rate,
+       test_cell_below_its_bracket_drops_only_its_own_figures and
+       test_no_fmax_where_it_does_not_divide_at_095.
+   * - L2
+     - Copying the changed lock would have left the kit rows without a figure while
+       the bench was rewritten.
+     - high
+     - The kit move is in the commit that copies the lock (ede1bc3), with tog_kit,
+       benches/kit_rows.py and the 'tool:' rows removed there (finding 21).
+     - The CI run of that commit, in which signoff judges the kit rows.
+   * - L3
+     - A compact-parasitic study found no static latch pair at 4.2 GHz (best 3.6 GHz
+       at 62.5 fJ at tt, 2.2 GHz at 55 fJ at ss), so the rate rows of DIV2S_X1,
+       DIV2SR_X1 and DIV2S_X2 are likely out of reach.
+     - high
+     - No limit is eased. Every attempt at those rows is recorded, and DIV2T_X1 is
+       built in the same step as DIV2SR_X1.
+     - The attempt records in doc/cells.rst (the first drawing of DIV2S_X1 is
+       recorded), and the rows div2s_x1_fmax_* open in signoff/pending.
+   * - L4
+     - The rule for rows out of reach could be used on records that do not count,
+       such as a schematic study.
+     - medium
+     - An attempt is a distinct extracted circuit or drawing measured by ``signoff
+       run`` in the row's own bench. A row met by any recorded or estimated design
+       has none. Only the owner of the lock adds ``out_of_reach``, and a release with
+       such a row ends in SIGNOFF OPEN.
+     - The attempt records in doc/cells.rst and the README's sign-off paragraph. No
+       row has ``out_of_reach``.
+   * - L5
+     - A bracket from 1 to 4 times the kit anchor lies above DIV2S_X1 (0.57 times),
+       so a bench built that way bisects to its bottom and reports it as fmax.
+     - medium
+     - A cell is bracketed from a quarter to 4 times the anchor and the kit flop from
+       half to twice it. A setup that never divides in the bisection gets one more
+       run at its bracket bottom, and where that fails the deck reports no fmax.
+     - tests/test_tog_post.py::test_bench_with_a_cell_below_its_bracket runs the
+       deck in ngspice with a stand-in cell that never divides.
+   * - L6
+     - CML clock levels equal to the data levels leave the on clock device in triode
+       and the off device leaking 10 to 15% of the tail current. The best block
+       reached 4.5 GHz at tt and 3.2 GHz at ss.
+     - high
+     - The sizing study comes before the CML blocks and sets the pairs' current
+       density. No limit is changed.
+     - Not built yet (steps 9 and 10). The sizing study's sweeps and the CML rows at
+       both corners.
+   * - L7
+     - A TSPC divider without an output buffer passed no more than 2.5 GHz, because
+       its third-stage node cannot swing fully into the next stage's clock pin.
+     - medium
+     - DIV2T_X1 has an output buffer and a strong third stage.
+     - Not built yet (step 6). Rows div2t_x1_*.
+   * - L8
+     - A static divide-by-2/3 cell reached 2.7 GHz at tt against the 3.2 GHz row. A
+       TSPC cell reached 4.0 GHz at tt.
+     - medium
+     - The circuit is the designer's choice. A dynamic DIV23_X1 gets an fmin row at
+       ss from clock stops in both modes.
+     - Not built yet (step 7). Rows div23_x1_* and the fmin row.
+   * - L9
+     - No sizing reaches the CML rate rows (best 4.5 GHz at tt and 3.5 GHz at ss,
+       and 6 GHz failed at tt even with no parasitics and a 10 ps clock).
+     - high
+     - No limit is eased. The rows are expected to miss, each block records three
+       distinct attempts, and the README names them under SIGNOFF OPEN.
+     - Not built yet (step 10). The attempt records and the rows cml_*_fmax.
+   * - L10
+     - A level shift inside the CML block does not work: a source follower shifts
+       0.5 to 0.67 V, past the 0.10 to 0.22 V window at ss, and its driver adds about
+       69 fJ per output cycle.
+     - high
+     - Clocks at the data levels with no shift, and latches sized for the on clock
+       device in triode.
+     - Not built yet (step 10). Rows cml_*_swing and cml_*_tail_vds.
+   * - L11
+     - The tail current falls with its drain-source voltage (166 to 120 uA at ss),
+       so the swing fell to 250 mV.
+     - medium
+     - A bias replica whose diode drain sits at the tails' drain voltage, or long or
+       cascoded tails, with I R reported at ss.
+     - Not built yet (step 10). Row cml_*_swing at ss.
+   * - L12
+     - The method-of-time-constants expression gives no usable MOS current density
+       (about 650 uA/um, where the latch does not hold).
+     - medium
+     - The current density is bounded by the holding pair's loop gain at ss (about
+       33 uA/um without keep-alive and 22 uA/um with it), sizing comes from the
+       transient sweep, and the expression is reported beside it.
+     - Not built yet (step 9). The sizing study's report.
+   * - L13
+     - A keep-alive block that divides under an ideal clock fails when clocked by its
+       own twin, because its hold pair sees 6/7 of the swing.
+     - medium
+     - The hold pair is sized for loop gain at ss, and the CML benches clock the block
+       under test from an identical block.
+     - Not built yet (step 10). Benches cml_ka and cml_nka, pending row
+       plan:case:cml_bench_load.
+
+The same review noted that Magic's default gate contacts at both ends of a device
+come 0.02 um apart in the gap between the NMOS and PMOS bands, so the compact
+drawing turns one of them off (step 5, pending row plan:drawing:compact). It also
+noted that cutting the keep-alive source at ss drops the swing to about 237 mV, so
+the swing row catches that fault besides the step row (step 10).

@@ -312,8 +312,10 @@ def test_rising_edge_is_interpolated_between_samples():
 def test_integral_interpolates_the_window_ends_of_a_ramp():
     time = [0.0, 1e-9, 2e-9]
     value = [0.0, 1.0, 3.0]
-    # The ramp reads 0.5 at 0.5 ns and 2.0 at 1.5 ns
-    assert post.integral(time, value, 0.5e-9, 1.5e-9) == pytest.approx((0.5 + 1.0) / 2 * 0.5e-9 + (1.0 + 2.0) / 2 * 0.5e-9)
+    # The ramp reads 0.25 at 0.25 ns and 2.0 at 1.5 ns
+    assert post.interpolate(time, value, 0.25e-9) == pytest.approx(0.25)
+    assert post.interpolate(time, value, 1.5e-9) == pytest.approx(2.0)
+    assert post.integral(time, value, 0.25e-9, 1.5e-9) == pytest.approx((0.25 + 1.0) / 2 * 0.75e-9 + (1.0 + 2.0) / 2 * 0.5e-9)
 
 
 @pytest.mark.parametrize("offset", [0.0, 5e-9])

@@ -36,7 +36,11 @@ separate inverter makes Q_N, which feeds the first latch. The cell is 12 sites w
   pytest for the tests.
 - `signoff`, the project's sign-off command. The project does not write or wrap its
   checks. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until then the
-  run ends in SIGNOFF OPEN with every failing item listed in signoff/pending.
+  run ends in SIGNOFF OPEN with every failing item listed in signoff/pending. A row
+  that three recorded design attempts miss may be given `out_of_reach` in the locked
+  specification by its owner. Its limit stays, and a `--release` run with it still
+  ends in SIGNOFF OPEN, which this README then states with the row's name. No row has
+  `out_of_reach` today.
 
 ## The two commands
 
