@@ -29,6 +29,18 @@ def test_crossing_window_just_inside_and_just_past():
         measure.crossing(time, value, 0.6, "rise", 0.551e-9, 2e-9)
 
 
+def test_crossing_on_a_sample_at_the_window_ends():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    value = np.array([0.0, 0.6, 1.2, 1.2])
+    print("crossing on the sample at 1 ns, window starting and ending there")
+    assert measure.crossing(time, value, 0.6, "rise", 1e-9, 3e-9) == 1e-9
+    assert measure.crossing(time, value, 0.6, "rise", 0, 1e-9) == 1e-9
+    with pytest.raises(MeasureError):
+        measure.crossing(time, value, 0.6, "rise", 1.001e-9, 3e-9)
+    with pytest.raises(MeasureError):
+        measure.crossing(time, value, 0.6, "rise", 0, 0.999e-9)
+
+
 def test_crossing_level_just_reached_and_just_missed():
     time, value = ramp(0.5e-9, 0.1e-9, top=0.601)
     assert measure.crossing(time, value, 0.6, "rise", 0, 2e-9) > 0.5e-9
@@ -71,6 +83,25 @@ def test_integral_and_its_window():
     assert measure.integral(time, current, 0.25e-9, 0.75e-9) == pytest.approx(1e-15, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         measure.integral(time, current, 0.5e-9, 1.01e-9)
+
+
+def test_integral_of_a_pulse_inside_the_window():
+    time = np.linspace(0, 1e-9, 101)
+    current = np.clip(1 - np.abs(time - 0.5e-9) / 0.1e-9, 0, None) * 2e-6
+    print("triangle of 0.2 ns base and 2 uA peak")
+    assert measure.integral(time, current, 0.25e-9, 0.75e-9) == pytest.approx(2e-16, rel=1e-6, abs=0)
+    assert measure.integral(time, current, 0.25e-9, 0.5e-9) == pytest.approx(1e-16, rel=1e-6, abs=0)
+
+
+def test_integral_window_at_and_just_past_the_run_ends():
+    time = np.linspace(0, 1e-9, 101)
+    current = np.full_like(time, 2e-6)
+    print("window from the first to the last time point")
+    assert measure.integral(time, current, 0, 1e-9) == pytest.approx(2e-15, rel=1e-9, abs=0)
+    with pytest.raises(MeasureError):
+        measure.integral(time, current, -0.01e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        measure.integral(time, current, 0.5e-9, 0.5e-9)
 
 
 def test_slowest_in_both_orders():
