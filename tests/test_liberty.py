@@ -143,3 +143,83 @@ def test_write(tmp_path):
     path = liberty.write(tmp_path / "typ.lib", case())
     print("wrote", path)
     assert path.read_text().rstrip().endswith("}")
+
+
+@pytest.mark.parametrize("value", [True, "0.1", [0.1]])
+def test_number_of_wrong_type_fails(value):
+    with pytest.raises(ValueError, match="is not a number") as error:
+        liberty.number(value, "case")
+    print(error.value)
+
+
+def test_zero_accepted_where_unsigned():
+    assert liberty.number(0, "case") == 0.0
+    assert liberty.number(0.0, "case") == 0.0
+    with pytest.raises(ValueError, match="negative"):
+        liberty.number(-1e-12, "case")
+    data = case()
+    q_arc(data)["rise_transition_ns"][0][0] = 0.0
+    print("zero transition accepted")
+    assert '"0, ' in block(q_timing(liberty.library_text(data)), "rise_transition (TIMING_DELAY_5x5)")
+
+
+def test_string_in_table_fails():
+    data = case()
+    q_arc(data)["cell_fall_ns"][2][2] = "0.15"
+    with pytest.raises(ValueError, match=r"cell_fall_ns\[2\]\[2\].*is not a number") as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+@pytest.mark.parametrize("values", [0.1, [0.1, 0.2, 0.3, 0.4, 0.5], [[0.1] * 5] * 4 + [0.1]])
+def test_table_not_of_rows_fails(values):
+    data = case()
+    q_arc(data)["cell_rise_ns"] = values
+    with pytest.raises(ValueError, match="cell_rise_ns: expected a list of rows") as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+@pytest.mark.parametrize("states", [[], {"when": "!CLK", "value": 120.0}])
+def test_leakage_without_a_list_of_states_fails(states):
+    data = case()
+    data["cells"][0]["leakage_pw"] = states
+    with pytest.raises(ValueError, match="leakage_pw must list at least one state") as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+@pytest.mark.parametrize("arcs", [[], {"related_pin": "CLK", "timing_type": "rising_edge"}])
+def test_output_without_a_list_of_arcs_fails(arcs):
+    data = case()
+    data["cells"][0]["outputs"]["Q"]["arcs"] = arcs
+    with pytest.raises(ValueError, match="pin Q: arcs must list at least one arc") as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+def test_read_figures_back(tmp_path):
+    data = case()
+    path = liberty.write(tmp_path / "typ.lib", data)
+    figures = liberty.read_figures(path, "DIV2S_X1")
+    print(figures)
+    cell = data["cells"][0]
+    clock = cell["inputs"]["CLK"]
+    q = cell["outputs"]["Q"]
+    expected = {
+        "area": cell["area"],
+        "leakage_pw": 128.0,
+        "clk_rise_capacitance_ff": 1.5,
+        "clk_fall_capacitance_ff": 1.4,
+        "min_period_ns": clock["min_period_ns"],
+        "min_pulse_high_ns": clock["min_pulse_width_high_ns"][0],
+        "min_pulse_low_ns": clock["min_pulse_width_low_ns"][0],
+        "clk_fall_pj": clock["internal_energy_pj"]["fall"][0],
+        "q_rise_ns": q["arcs"][0]["cell_rise_ns"][0][0],
+        "q_fall_ns": q["arcs"][0]["cell_fall_ns"][0][0],
+        "q_rise_pj": q["internal_energy_pj"]["rise"][0][0],
+        "q_fall_pj": q["internal_energy_pj"]["fall"][0][0],
+    }
+    assert figures.keys() == expected.keys()
+    for key, value in expected.items():
+        assert figures[key] == pytest.approx(value, rel=1e-9), key
