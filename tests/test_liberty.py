@@ -219,6 +219,9 @@ def test_read_figures_back(tmp_path):
         "q_fall_ns": q["arcs"][0]["cell_fall_ns"][0][0],
         "q_rise_pj": q["internal_energy_pj"]["rise"][0][0],
         "q_fall_pj": q["internal_energy_pj"]["fall"][0][0],
+        "loads_pf": data["loads_pf"],
+        "q_rise_pj_by_load": q["internal_energy_pj"]["rise"][0],
+        "q_fall_pj_by_load": q["internal_energy_pj"]["fall"][0],
     }
     assert figures.keys() == expected.keys()
     for key, value in expected.items():

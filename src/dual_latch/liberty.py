@@ -357,7 +357,28 @@ def read_figures(path, cell):
     def first(kind, where):
         return one(kind + r" \(\w+\) \{.*?values \( \\\s*\"" + value, where)
 
+    def numbers(text, kind):
+        try:
+            return [float(field) for field in text.split(",")]
+        except ValueError:
+            raise ReadError(f"{path}: {kind} of {cell} has a value that is not a number")
+
+    def first_row(kind, where):
+        """Load index and first row (sharpest CLK transition) of a 2-D table."""
+        match = re.search(kind + r' \(\w+\) \{[^}]*?index_2 \("([^"]*)"\);\s*values \( \\\s*"([^"]*)"',
+                          where, re.S)
+        if match is None:
+            raise ReadError(f"{path}: no {kind} table for {cell}")
+        loads, row = numbers(match.group(1), kind), numbers(match.group(2), kind)
+        if len(loads) != len(row):
+            raise ReadError(f"{path}: {kind} of {cell} has {len(row)} values for {len(loads)} loads")
+        return loads, row
+
     pin_q, pin_clk = pin("Q"), pin("CLK")
+    loads, q_rise_row = first_row("rise_power", pin_q)
+    fall_loads, q_fall_row = first_row("fall_power", pin_q)
+    if fall_loads != loads:
+        raise ReadError(f"{path}: rise_power and fall_power of {cell} have different loads")
     return {
         "area": one(r"area : " + value, body),
         "leakage_pw": one(r"cell_leakage_power : " + value, body),
@@ -371,4 +392,7 @@ def read_figures(path, cell):
         "q_fall_ns": first("cell_fall", pin_q),
         "q_rise_pj": first("rise_power", pin_q),
         "q_fall_pj": first("fall_power", pin_q),
+        "loads_pf": loads,
+        "q_rise_pj_by_load": q_rise_row,
+        "q_fall_pj_by_load": q_fall_row,
     }
