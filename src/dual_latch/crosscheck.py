@@ -1,5 +1,6 @@
 """Second simulation of the figures signoff does not simulate"""
 
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -8,8 +9,14 @@ import numpy as np
 
 from . import char, liberty, measure
 
-TOLERANCE = 0.10
+TOLERANCE = 0.04
 PERIOD_FACTORS = {"divides_above": 1.05, "divides_below": 0.8}
+
+# Clock the 30 fF point at 250 MHz. At 1 GHz its slow Q edges make the cell skip clock
+# edges, and at 500 MHz it still does at slow.
+ENERGY_POINTS = ((0.001, 1.0), (0.03, 4.0))
+SETTLE_CYCLES = 4
+OUTPUT_CYCLES = 4
 
 
 class CrossError(Exception):
@@ -44,14 +51,15 @@ def within(measured, predicted, tolerance=TOLERANCE):
     return abs(measured - predicted) <= tolerance * abs(predicted)
 
 
-def deck(plan, netlist, corner, period_ns, slew_ns, cycles, wave_file, header=None):
+def deck(plan, netlist, corner, period_ns, slew_ns, cycles, wave_file, header=None,
+         load_pf=char.LOADS_PF[0]):
     text = char.bench(plan, netlist, corner, char.PULSES, header).replace(".end\n", "")
     step = char.step_for(slew_ns)
     stop = char.START_NS + cycles * period_ns
     return text + "\n".join([
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"alterparam slew={slew_ns}n", f"alterparam period={period_ns}n",
-        f"alterparam load={char.LOADS_PF[0]}p",
+        f"alterparam load={load_pf}p",
         "reset", f"tran {step}n {stop}n 0 {step}n",
         f"wrdata {wave_file} v(clk) v(q) i(vvdd)", "quit", ".endc", ".end"]) + "\n"
 
@@ -85,8 +93,54 @@ def period_figures(plan, netlist, corner, liberty, run_dir, header=None):
     return figures
 
 
-def energy_check(corner, build="build"):
-    """Supply energy of a 1 GHz clock against the Liberty's energies."""
+def energy_window(period_ns):
+    """Start and stop in s of the averaged output cycles, after the settling clock cycles."""
+    start = char.START_NS + SETTLE_CYCLES * period_ns
+    return start * 1e-9, (start + 2 * OUTPUT_CYCLES * period_ns) * 1e-9
+
+
+def simulated_energy(waves, vdd, period_ns):
+    """VDD energy per output cycle over the averaged window, in fJ."""
+    start, stop = energy_window(period_ns)
+    return -measure.integral(waves["time"], waves["i(vvdd)"], start, stop) * vdd * 1e15 / OUTPUT_CYCLES
+
+
+def predicted_energy(figures, load_pf, period_ns, vdd):
+    """Liberty energy per output cycle, in fJ, at one of the table's loads."""
+    columns = [j for j, load in enumerate(figures["loads_pf"]) if math.isclose(load, load_pf, rel_tol=1e-6)]
+    if not columns:
+        raise CrossError(f"the Liberty has no Q energy at {load_pf} pF")
+    j = columns[0]
+
+    # Add both Q edges, two CLK falls, one charge of each output load and the leakage
+    internal = figures["q_rise_pj_by_load"][j] + figures["q_fall_pj_by_load"][j] + 2 * figures["clk_fall_pj"]
+    load = 2 * load_pf * 1e-12 * vdd ** 2
+    leakage = figures["leakage_pw"] * 1e-12 * 2 * period_ns * 1e-9
+    return internal * 1e3 + (load + leakage) * 1e15
+
+
+def rate(period_ns):
+    frequency = 1 / period_ns
+    return f"{frequency:g} GHz" if frequency >= 1 else f"{frequency * 1e3:g} MHz"
+
+
+def energy_result(corner, load_pf, period_ns, waves, figures):
+    """Report line and verdict of one energy point from its waveforms and Liberty figures."""
+    where = f"{corner.name} energy per output cycle at {rate(period_ns)}, {load_pf * 1e3:g} fF loads"
+    start, _ = energy_window(period_ns)
+    time = waves["time"]
+    if not divides_by_two(time, waves["v(clk)"], waves["v(q)"], corner.vdd, start, time[-1]):
+        return f"fail  {where}: Q does not divide the clock by two", False
+
+    measured = simulated_energy(waves, corner.vdd, period_ns)
+    predicted = predicted_energy(figures, load_pf, period_ns, corner.vdd)
+    good = within(measured, predicted)
+    return (f"{'pass' if good else 'fail'}  {where}: {measured:.2f} fJ simulated, "
+            f"{predicted:.2f} fJ from Liberty"), good
+
+
+def energy_check(corner, load_pf, period_ns, build="build"):
+    """Simulate one energy point of DIV2S_X1 and compare it with the Liberty."""
     from .generate import plan_for
 
     build = Path(build)
@@ -96,29 +150,25 @@ def energy_check(corner, build="build"):
     run_dir = build / "crosscheck" / corner.name
     run_dir.mkdir(parents=True, exist_ok=True)
     char.copy_spiceinit(run_dir)
-    vdd = corner.vdd
 
-    waves = simulate(run_dir, "energy", deck(plan, netlist, corner, 1.0, char.SLEWS_NS[0], 12, "energy.txt"))
-    start, stop = (char.START_NS + 4) * 1e-9, (char.START_NS + 12) * 1e-9
-    measured = -measure.integral(waves["time"], waves["i(vvdd)"], start, stop) * vdd * 1e15 / 4
-    load = char.LOADS_PF[0] * 1e-12
-    predicted = ((figures["q_rise_pj"] + figures["q_fall_pj"] + 2 * figures["clk_fall_pj"]) * 1e3
-                 + 2 * load * vdd ** 2 * 1e15 + figures["leakage_pw"] * 2e-9 * 1e3)
-    good = within(measured, predicted)
-    return (f"{'pass' if good else 'fail'}  {corner.name} energy per output cycle at 1 GHz: "
-            f"{measured:.2f} fJ simulated, {predicted:.2f} fJ from Liberty"), good
+    # Run one clock cycle past the window, as wrdata rounds the last time point
+    name = f"energy_{load_pf * 1e3:g}f"
+    cycles = SETTLE_CYCLES + 2 * OUTPUT_CYCLES + 1
+    text = deck(plan, netlist, corner, period_ns, char.SLEWS_NS[0], cycles, f"{name}.txt", load_pf=load_pf)
+    return energy_result(corner, load_pf, period_ns, simulate(run_dir, name, text), figures)
 
 
 def main(argv=None):
     names = (argv if argv is not None else sys.argv[1:]) or list(char.CORNERS)
     ok = True
     for name in names:
-        try:
-            line, good = energy_check(char.corner_for(name))
-        except (CrossError, char.CharError, measure.MeasureError, OSError, ValueError) as error:
-            line, good = f"fail  {name}: {error}", False
-        print("crosscheck: " + line, flush=True)
-        ok &= good
+        for load_pf, period_ns in ENERGY_POINTS:
+            try:
+                line, good = energy_check(char.corner_for(name), load_pf, period_ns)
+            except (CrossError, char.CharError, measure.MeasureError, OSError, ValueError) as error:
+                line, good = f"fail  {name} at {load_pf * 1e3:g} fF: {error}", False
+            print("crosscheck: " + line, flush=True)
+            ok &= good
     return 0 if ok else 1
 
 
