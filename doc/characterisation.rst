@@ -116,16 +116,23 @@ extracted cell, read from a saved waveform:
   div2s_x1_min_period_tight). The rows are the project's own, in
   signoff/dual-latch.toml.
 - ``python -m dual_latch.crosscheck`` (run by ``make test``) compares the VDD energy
-  per output cycle with a 1 GHz clock with the sum that the Liberty gives: both
-  rising-edge energies of Q, twice the CLK fall energy, the C V\ :sup:`2` of the two
-  output loads it charges and the leakage. They must agree within 10%.
+  per output cycle with the sum that the Liberty gives at the sharpest CLK
+  transition and the bench's load: both rising-edge energies of Q, twice the CLK
+  fall energy, the C V\ :sup:`2` of the two output loads it charges and the
+  leakage. It runs two points at each corner, 1 fF loads with a 1 GHz clock and
+  30 fF loads with a 250 MHz clock, where the loads take about 60% of the energy.
+  The 30 fF point is clocked slower because at 1 GHz its Q edges are too slow for
+  the cell to divide by two, and at 500 MHz the slow corner still fails. Each point
+  must divide by two and agree within 4%. That limit catches an error of 5% and
+  leaves room for the 2.5% that the slow corner shows at 1 fF.
 
 Results
 -------
 
 The committed Liberty was written by ``dl char`` at commit 47f9155 on this
-machine. The figures below are read from it, and the energy lines come from the
-cross-check on the same build.
+machine. The figures below are read from it. The energy lines come from
+``python -m dual_latch.crosscheck typ slow`` at commit e791204, run after
+``dl char`` on a build whose Liberty matched the committed one byte for byte.
 
 .. list-table:: DIV2S_X1
    :header-rows: 1
@@ -145,9 +152,12 @@ cross-check on the same build.
    * - Leakage, mean of the four states
      - 96.9 pW
      - 556 pW
-   * - VDD energy per output cycle at 1 GHz, 1 fF loads (cross-check)
+   * - VDD energy per output cycle, 1 fF loads at 1 GHz (cross-check)
      - 57.4 fJ simulated, 57.4 fJ from Liberty
      - 45.4 fJ simulated, 46.6 fJ from Liberty
+   * - VDD energy per output cycle, 30 fF loads at 250 MHz (cross-check)
+     - 141.5 fJ simulated, 141.6 fJ from Liberty
+     - 114.6 fJ simulated, 114.6 fJ from Liberty
 
 In ``signoff run`` at the same commit, every delay and slew that the arcs check
 simulated lay within 0.5% of the table.
