@@ -1,5 +1,6 @@
 """dl gen and dl check"""
 
+import sys
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,36 @@ import pytest
 from dual_latch.cli import main
 
 CASES = Path(__file__).parent / "cases"
+
+# Stand-in for signoff: logs its arguments and leaves a report where signoff would
+FAKE_SIGNOFF = """#!{python}
+import shutil
+import sys
+from pathlib import Path
+
+arguments = sys.argv[1:]
+with open({calls!r}, "a") as log:
+    log.write(" ".join(arguments) + "\\n")
+out = Path(arguments[arguments.index("--out") + 1] if "--out" in arguments else "build/signoff/dual-latch")
+shutil.rmtree(out, ignore_errors=True)
+out.mkdir(parents=True)
+shutil.copy({report!r}, out / "report.json")
+"""
+
+
+@pytest.fixture
+def fake_signoff(tmp_path, monkeypatch):
+    """Put a fake signoff on PATH, work in tmp_path and return the file of its calls."""
+    folder = tmp_path / "fake_bin"
+    folder.mkdir()
+    calls = tmp_path / "signoff_calls.txt"
+    script = folder / "signoff"
+    script.write_text(FAKE_SIGNOFF.format(python=sys.executable, calls=str(calls),
+                                          report=str(CASES / "report_pass.json")))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{sys.prefix}/bin")
+    monkeypatch.chdir(tmp_path)
+    return calls
 
 
 def check(report, *cells):
@@ -37,6 +68,29 @@ def test_check_fails_on_a_bad_report(report, stream, text, capsys):
 
 def test_check_needs_a_check(capsys):
     assert main(["check", "DIV2S_X1", "--report", str(CASES / "report_pass.json")]) == 1
+
+
+@pytest.mark.parametrize("cells, text", [
+    (["NOPE"], "unknown cell NOPE"),
+    (["DIV2S_X1", "DIV2T_X1"], "DIV2T_X1 is not built yet"),
+    (["DIV2CML_KA", "DIV2S_X1"], "DIV2CML_KA is not built yet"),
+])
+def test_check_refuses_a_cell_before_signoff(fake_signoff, capsys, cells, text):
+    assert main(["check", *cells, "--drc"]) == 1
+    err = capsys.readouterr().err
+    print(err, end="")
+    assert text in err
+    assert not fake_signoff.exists()
+
+
+@pytest.mark.parametrize("command", ["gen", "sheet"])
+def test_planned_cell_is_not_built_yet(tmp_path, capsys, command):
+    arguments = [command, "DIV2T_X1"] + (["--out", str(tmp_path)] if command == "gen" else [])
+    assert main(arguments) == 1
+    err = capsys.readouterr().err
+    print(err, end="")
+    assert f"dl {command}: error: DIV2T_X1 is not built yet" in err
+    assert "unknown" not in err
 
 
 def test_gen_unknown_cell(tmp_path, capsys):

@@ -4,6 +4,9 @@ import json
 import subprocess
 from pathlib import Path
 
+from .devices import GenerationError
+from .generate import require_built
+
 CONFIG = "signoff/dual-latch.toml"
 REPORT = Path("build/signoff/dual-latch/report.json")
 
@@ -59,6 +62,11 @@ def cell_items(report, cells, checks):
 
 
 def check(cells, checks, report_path=REPORT, run=True):
+    for cell in cells:
+        try:
+            require_built(cell)
+        except GenerationError as error:
+            raise CheckError(str(error))
     if not checks:
         raise CheckError("name at least one check (--drc, --lvs)")
     if run:

@@ -12,10 +12,19 @@ CELLS = {
     "DIV2S_X1": static.div2s_x1_plan,
 }
 
+# A cell moves from PLANNED to CELLS when it is built
+PLANNED = ("DIV2T_X1", "DIV2SR_X1", "DIV23_X1", "DIV2S_X2", "DIV2T_X2", "DIV2CML_NKA", "DIV2CML_KA")
 
-def plan_for(name):
+
+def require_built(name):
+    if name in PLANNED:
+        raise GenerationError(f"{name} is not built yet; built cells: {', '.join(sorted(CELLS))}")
     if name not in CELLS:
         raise GenerationError(f"unknown cell {name}; known cells: {', '.join(sorted(CELLS))}")
+
+
+def plan_for(name):
+    require_built(name)
     return CELLS[name]()
 
 
