@@ -70,6 +70,22 @@ def test_check_needs_a_check(capsys):
     assert main(["check", "DIV2S_X1", "--report", str(CASES / "report_pass.json")]) == 1
 
 
+def test_check_leaves_the_full_run_alone(fake_signoff, capsys):
+    full = Path("build/signoff/dual-latch")
+    (full / "spec").mkdir(parents=True)
+    (full / "report.json").write_text('{"verdict": "OPEN", "checks": {}}\n')
+    (full / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    before = {path: path.read_bytes() for path in full.rglob("*") if path.is_file()}
+
+    assert main(["check", "DIV2S_X1", "--drc", "--lvs"]) == 0
+    out = capsys.readouterr().out
+    print(out, end="")
+    assert fake_signoff.read_text() == "run signoff/dual-latch.toml --only drc,lvs --out build/signoff/check\n"
+    assert "pass  lvs DIV2S_X1/port_order" in out
+    assert Path("build/signoff/check/report.json").is_file()
+    assert {path: path.read_bytes() for path in full.rglob("*") if path.is_file()} == before
+
+
 @pytest.mark.parametrize("cells, text", [
     (["NOPE"], "unknown cell NOPE"),
     (["DIV2S_X1", "DIV2T_X1"], "DIV2T_X1 is not built yet"),

@@ -8,15 +8,17 @@ from .devices import GenerationError
 from .generate import require_built
 
 CONFIG = "signoff/dual-latch.toml"
-REPORT = Path("build/signoff/dual-latch/report.json")
+
+# Keep the check apart from the full run's folder, which signoff empties first
+OUT = Path("build/signoff/check")
 
 
 class CheckError(Exception):
     pass
 
 
-def run_signoff(checks, config=CONFIG):
-    command = ["signoff", "run", config, "--only", ",".join(checks)]
+def run_signoff(checks, config=CONFIG, out=OUT):
+    command = ["signoff", "run", config, "--only", ",".join(checks), "--out", str(out)]
     print("dl check: " + " ".join(command), flush=True)
     try:
         result = subprocess.run(command, stdin=subprocess.DEVNULL)
@@ -61,7 +63,7 @@ def cell_items(report, cells, checks):
     return lines, failed
 
 
-def check(cells, checks, report_path=REPORT, run=True):
+def check(cells, checks, report_path=None, out=OUT):
     for cell in cells:
         try:
             require_built(cell)
@@ -69,8 +71,9 @@ def check(cells, checks, report_path=REPORT, run=True):
             raise CheckError(str(error))
     if not checks:
         raise CheckError("name at least one check (--drc, --lvs)")
-    if run:
-        run_signoff(checks)
+    if report_path is None:
+        run_signoff(checks, out=out)
+        report_path = Path(out) / "report.json"
     report = read_report(report_path)
     lines, failed = cell_items(report, cells, checks)
     for line in lines:

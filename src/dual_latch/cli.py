@@ -22,8 +22,7 @@ def gen(args):
 def check(args):
     checks = [name for name in ("drc", "lvs") if getattr(args, name)]
     try:
-        ok = checking.check(args.cells, checks, report_path=args.report or checking.REPORT,
-                            run=args.report is None)
+        ok = checking.check(args.cells, checks, report_path=args.report)
     except checking.CheckError as error:
         print(f"dl check: error: {error}", file=sys.stderr)
         return 1
