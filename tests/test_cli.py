@@ -1,5 +1,6 @@
 """dl gen and dl check"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ CASES = Path(__file__).parent / "cases"
 # Stand-in for signoff: logs its arguments and leaves a report where signoff would
 FAKE_SIGNOFF = """#!{python}
 import shutil
+import os
 import sys
 from pathlib import Path
 
@@ -145,6 +147,60 @@ def test_gen_bad_magic_run_leaves_nothing(tmp_path, monkeypatch, capsys, code, t
     assert main(["gen", "DIV2S_X1", "--out", str(out)]) == 1
     assert text in capsys.readouterr().err
     assert not list(out.rglob("*.gds")) and not list(out.rglob("*.lef"))
+
+
+@pytest.fixture
+def fake_magic(tmp_path, monkeypatch):
+    """Put a fake magic on PATH and return the file that it touches when called."""
+    folder = tmp_path / "magic_bin"
+    folder.mkdir()
+    called = tmp_path / "magic_called"
+    (folder / "magic").write_text(f"#!/bin/sh\ntouch {called}\nexit 3\n")
+    (folder / "magic").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return called
+
+
+def one_error_line(err):
+    print(err, end="")
+    lines = err.splitlines()
+    return len(lines) == 1 and lines[0].startswith("dl gen: error: ") and "Traceback" not in err
+
+
+def test_gen_out_below_a_file(tmp_path, fake_magic, capsys):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("a regular file\n")
+    before = sorted(tmp_path.rglob("*"))
+    assert main(["gen", "DIV2S_X1", "--out", str(blocker / "out")]) == 1
+    err = capsys.readouterr().err
+    assert one_error_line(err) and "is not writable" in err
+    assert not fake_magic.exists()
+    assert sorted(tmp_path.rglob("*")) == before
+    assert blocker.read_text() == "a regular file\n"
+
+
+def test_gen_out_in_proc(fake_magic, capsys):
+    assert main(["gen", "DIV2S_X1", "--out", "/proc"]) == 1
+    err = capsys.readouterr().err
+    assert one_error_line(err) and "output folder /proc is not writable" in err
+    assert not fake_magic.exists()
+    assert not Path("/proc/gds").exists() and not Path("/proc/lef").exists()
+
+
+@pytest.mark.skipif(os.geteuid() == 0, reason="root writes into a folder without write permission, "
+                    "so chmod cannot make a read-only --out here")
+def test_gen_out_without_write_permission(tmp_path, fake_magic, capsys):
+    out = tmp_path / "out"
+    out.mkdir()
+    out.chmod(0o555)
+    try:
+        assert main(["gen", "DIV2S_X1", "--out", str(out)]) == 1
+        err = capsys.readouterr().err
+        assert one_error_line(err) and "is not writable" in err
+        assert not fake_magic.exists()
+        assert list(out.iterdir()) == []
+    finally:
+        out.chmod(0o755)
 
 
 def test_gen_writes_one_flat_cell(tmp_path):

@@ -28,6 +28,15 @@ def plan_for(name):
     return CELLS[name]()
 
 
+def writable(folder):
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=folder):
+            pass
+    except OSError as error:
+        raise GenerationError(f"output folder {folder} is not writable: {error.strerror or error}")
+
+
 def generate(name, out_dir, kit="ihp-sg13g2"):
     """Write OUT/gds/NAME.gds, OUT/lef/NAME.lef and OUT/lef/dual_latch.lef."""
     plan = plan_for(name)
@@ -35,6 +44,11 @@ def generate(name, out_dir, kit="ihp-sg13g2"):
     gds_path = out_dir / "gds" / f"{name}.gds"
     lef_path = out_dir / "lef" / f"{name}.lef"
     site_path = out_dir / "lef" / "dual_latch.lef"
+
+    # Check every output folder before Magic fills the device cache
+    for folder in (out_dir, gds_path.parent, lef_path.parent, out_dir / "devices"):
+        writable(folder)
+
     for stale in (gds_path, lef_path):
         stale.unlink(missing_ok=True)
 
