@@ -149,6 +149,16 @@ def test_gen_bad_magic_run_leaves_nothing(tmp_path, monkeypatch, capsys, code, t
     assert not list(out.rglob("*.gds")) and not list(out.rglob("*.lef"))
 
 
+def test_char_refuses_build(fake_signoff, capsys):
+    with pytest.raises(SystemExit) as stop:
+        main(["char", "--build", "x"])
+    err = capsys.readouterr().err
+    print(err, end="")
+    assert stop.value.code == 2
+    assert "unrecognized arguments: --build x" in err
+    assert not fake_signoff.exists()
+
+
 @pytest.fixture
 def fake_magic(tmp_path, monkeypatch):
     """Put a fake magic on PATH and return the file that it touches when called."""

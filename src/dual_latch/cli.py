@@ -32,7 +32,7 @@ def check(args):
 
 def char(args):
     try:
-        characterisation.characterise(args.corner or ["typ", "slow"], build=args.build)
+        characterisation.characterise(args.corner or ["typ", "slow"])
     except characterisation.CharError as error:
         print(f"dl char: error: {error}", file=sys.stderr)
         return 1
@@ -69,7 +69,6 @@ def main(argv=None):
     char_parser = commands.add_parser("char", help="characterise the extracted cells")
     char_parser.add_argument("--corner", action="append", metavar="NAME",
                              help="typ or slow, repeatable (default both)")
-    char_parser.add_argument("--build", default="build", help="build folder (default build)")
     char_parser.set_defaults(handler=char)
 
     sheet_parser = commands.add_parser("sheet", help="print a cell's datasheet")
