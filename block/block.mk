@@ -5,6 +5,8 @@ BLOCK_OUT := build/block
 BLOCK_WORK := $(BLOCK_OUT)/flow
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/fbdiv/base
 BLOCK_CELL_GDS := build/gds/DIV2S_X1.gds
+BLOCK_LOG := $(BLOCK_OUT)/flow.log
+BLOCK_STEPS := synth floorplan place cts route finish
 
 # Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long.
 BLOCK_FLOW := env TMPDIR=/tmp TERM=xterm $(MAKE) --no-print-directory \
@@ -18,11 +20,16 @@ BLOCK_FLOW := env TMPDIR=/tmp TERM=xterm $(MAKE) --no-print-directory \
 
 block:
 	@test -f $(BLOCK_CELL_GDS) || { echo "block: $(BLOCK_CELL_GDS) is missing, run 'make cells' first" >&2; exit 1; }
-	rm -rf $(BLOCK_OUT)
-	mkdir -p $(BLOCK_WORK)
-	@echo "block: running OpenROAD-flow-scripts into $(BLOCK_WORK)"
-	@$(BLOCK_FLOW) || { echo "block: the flow failed, logs in $(BLOCK_WORK)/logs/ihp-sg13g2/fbdiv/base" >&2; exit 1; }
-	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_OUT)/
+	@rm -rf $(BLOCK_OUT)
+	@mkdir -p $(BLOCK_WORK)
+	@echo "block: running OpenROAD-flow-scripts into $(BLOCK_WORK), log in $(BLOCK_LOG)"
+	@for step in $(BLOCK_STEPS); do \
+	  start=$$(date +%s); \
+	  $(BLOCK_FLOW) $$step >> $(BLOCK_LOG) 2>&1 \
+	    || { echo "block: $$step failed, see $(BLOCK_LOG)" >&2; exit 1; }; \
+	  echo "block: $$step took $$(( $$(date +%s) - start )) s"; \
+	done
+	@cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_OUT)/
 	@echo "block: checking the rails under each DIV2S_X1"
 	@BLOCK_ODB=$(BLOCK_OUT)/6_final.odb openroad -no_init -no_splash -exit block/rows.tcl
 	@echo "block: checking clock periods against min_period"

@@ -79,10 +79,13 @@ Running the flow
 
 Run ``make block`` from the project's root. It needs ``build/gds/DIV2S_X1.gds``,
 which ``make cells`` writes, and OpenROAD-flow-scripts in ``$FLOW_HOME``. The
-target removes ``build/block``, runs the whole flow for ihp-sg13g2 from a clean
-state with as many threads as ``nproc`` reports, and copies the final database and
-layout out of the flow's tree. If a step fails, you see the flow's message and the
-target ends with a non-zero exit.
+target removes ``build/block`` and runs the flow for ihp-sg13g2 from a clean state
+with as many threads as ``nproc`` reports. The flow's steps (synth, floorplan, place,
+cts, route and finish) run one at a time, their output goes to
+``build/block/flow.log``, and you see one line a step with its wall time
+(``block: route took N s``). The final database and layout are then copied out of
+the flow's tree. If a step fails, you see ``block: STEP failed, see
+build/block/flow.log`` and the target ends with a non-zero exit.
 
 .. list-table:: Files
    :header-rows: 1

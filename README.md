@@ -44,7 +44,7 @@ separate inverter makes Q_N, which feeds the first latch. The cell is 12 sites w
 |---|---|
 | `make` | the main job: sets up `.venv`, generates and characterises every cell into build/ and runs `signoff run signoff/dual-latch.toml`, then prints signoff/pending |
 | `make test` | the tests: unit tests, every cell generated from source, `dl char`, the cross-check of the figures that signoff does not simulate, `make block`, `signoff run` whole, and the pending list |
-| `make block` | places and routes the test block fbdiv with OpenROAD-flow-scripts and writes build/block/6_final.odb and 6_final.gds (doc/block.rst) |
+| `make block` | places and routes the test block fbdiv with OpenROAD-flow-scripts and writes build/block/6_final.odb and 6_final.gds (doc/block.rst). It runs the flow's steps one by one with their output in build/block/flow.log, and prints one line a step with its time (`block: route took N s`). A failing step is named with the log, and the target fails |
 
 CI runs `bash .ci/run`, which checks that the tools are there and calls `make test`.
 `make views` copies the built LEF, Liberty and Verilog to lef/, lib/ and cells/ for
