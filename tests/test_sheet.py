@@ -1,11 +1,13 @@
 """Datasheet"""
 
 import json
+import shutil
 from pathlib import Path
 
 import pytest
 
 from dual_latch import liberty, results, sheet
+from dual_latch.cli import main
 
 CASES = Path(__file__).parent / "cases"
 
@@ -39,19 +41,148 @@ def test_missing_liberty_and_cell(library, tmp_path):
         sheet.liberty_figures(path, "DIV2T_X1")
 
 
-ROW = {"name": "div2s_x1_fmax_tt", "figure": "tog_div2s_x1.fmax_ghz", "min": 4.2,
-       "unit": "GHz", "about": "DIV2S_X1 maximum toggle rate"}
+RUN = CASES / "sheet_run"
+LIBRARIES = Path(__file__).parents[1] / "lib"
+SPECIFICATION = (RUN / "limits.toml", RUN / "config.toml")
 
 
-@pytest.mark.parametrize("value, status", [(4.21, "met"), (4.19, "missed")])
-def test_measured_row_just_past_its_limit(value, status):
-    rows = sheet.measured_rows("DIV2S_X1", [ROW], ["tt"], {("div2s_x1_fmax_tt", "tt"): (value, "GHz")})
-    assert rows[0][-1] == status
+def datasheet(run=RUN):
+    text = sheet.sheet("DIV2S_X1", lib_dir=LIBRARIES, run=run, specification=SPECIFICATION)
+    print(text, end="")
+    return text
 
 
-def test_unmeasured_row_says_so():
-    rows = sheet.measured_rows("DIV2S_X1", [ROW], ["tt"], {})
-    assert rows[0][-1] == "not measured"
+def table_after(text, header):
+    """Rows of the markdown table whose header line starts with header."""
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(header))
+    rows = []
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        rows.append([cell.strip() for cell in line.strip("|").split(" | ")])
+    return rows
+
+
+def statuses(text):
+    return {(row[0], row[1]): row[-1] for row in table_after(text, "| Row |")}
+
+
+def copy_run(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    return run
+
+
+def test_rows_carry_signoff_verdicts():
+    assert statuses(datasheet()) == {
+        ("div2s_x1_area", "the bounding box of DIV2S_X1"): "met",
+        ("div2s_x1_area_stretch", "the bounding box of DIV2S_X1"): "stretch missed",
+        ("div2s_x1_fmax_tt", "tt"): "pending (DIV2S_X1 as drawn divides up to 1.82 GHz at tt and 1.04 GHz at ss)",
+        ("div2s_x1_fmax_ss", "ss"): "missed",
+        ("div2s_x1_energy_tt", "tt"): "pending (DIV2S_X1 as drawn takes 86.6 fJ at tt and 68.5 fJ at ss per output cycle)",
+        ("div2s_x1_energy_ss", "ss"): "pending (DIV2S_X1 as drawn takes 86.6 fJ at tt and 68.5 fJ at ss per output cycle)",
+        ("div2s_x1_fmax_stretch", "tt"): "stretch missed",
+        ("div2s_x1_energy_stretch", ""): "not measured",
+        ("div2s_x1_min_period_tt", "tt"): "met",
+    }
+
+
+def test_verdicts_follow_the_report_not_the_limits(tmp_path):
+    run = copy_run(tmp_path)
+    report = json.loads((run / "report.json").read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "div2s_x1_area":
+            item["status"] = "fail"
+        if item["name"] == "div2s_x1_fmax_ss":
+            item["status"] = "pass"
+    notes = report["checks"]["spec"]["notes"]
+    notes[notes.index(next(note for note in notes if "div2s_x1_fmax_stretch" in note))] = \
+        "stretch row div2s_x1_fmax_stretch, met: 1.822062 GHz (at least 6) at tt"
+    (run / "report.json").write_text(json.dumps(report))
+
+    found = statuses(datasheet(run))
+    assert found[("div2s_x1_area", "the bounding box of DIV2S_X1")] == "missed"
+    assert found[("div2s_x1_fmax_ss", "ss")] == "met"
+    assert found[("div2s_x1_fmax_stretch", "tt")] == "stretch met"
+    assert found[("div2s_x1_area_stretch", "the bounding box of DIV2S_X1")] == "stretch missed"
+
+
+def test_no_results_names_the_command(tmp_path):
+    with pytest.raises(sheet.SheetError) as error:
+        datasheet(tmp_path / "none")
+    assert str(error.value) == (f"no signoff results in {tmp_path / 'none'}: run `make` or "
+                                "`signoff run signoff/dual-latch.toml` first")
+
+
+def test_dl_sheet_without_results(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "lib").symlink_to(LIBRARIES)
+    assert main(["sheet", "DIV2S_X1"]) == 1
+    err = capsys.readouterr().err
+    print(err, end="")
+    assert err == ("dl sheet: error: no signoff results in build/signoff/dual-latch: run `make` or "
+                   "`signoff run signoff/dual-latch.toml` first\n")
+
+
+def garble_json(run):
+    (run / "report.json").write_text('{"checks": {"spec": ')
+
+
+def drop_spec(run):
+    (run / "report.json").write_text('{"verdict": "PARTIAL", "checks": {"drc": {"status": "pass", "items": []}}}')
+
+
+def error_status(run):
+    text = (run / "report.json").read_text()
+    (run / "report.json").write_text(text.replace('"status": "pass", "text": "49.92', '"status": "error", "text": "49.92'))
+
+
+def garble_stretch_note(run):
+    text = (run / "report.json").read_text()
+    (run / "report.json").write_text(text.replace("stretch row div2s_x1_area_stretch, missed:",
+                                                  "stretch row div2s_x1_area_stretch missed"))
+
+
+def report_folder(run):
+    (run / "report.json").unlink()
+    (run / "report.json").mkdir()
+
+
+def drop_values(run):
+    (run / "spec" / "values.csv").unlink()
+
+
+def garble_values(run):
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("3.2,GHz", "fast,GHz"))
+
+
+@pytest.mark.parametrize("spoil, text", [
+    (garble_json, "garbled report"),
+    (drop_spec, "has no spec check"),
+    (error_status, "garbled report"),
+    (garble_stretch_note, "garbled report"),
+    (report_folder, "unreadable report"),
+    (drop_values, "run signoff first"),
+    (garble_values, "garbled record"),
+])
+def test_bad_results_fail_with_one_line(tmp_path, monkeypatch, capsys, spoil, text):
+    run = tmp_path / "build" / "signoff" / "dual-latch"
+    shutil.copytree(RUN, run)
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(RUN / "limits.toml", tmp_path / "signoff" / "dual-latch.limits.toml")
+    shutil.copy(RUN / "config.toml", tmp_path / "signoff" / "dual-latch.toml")
+    (tmp_path / "lib").symlink_to(LIBRARIES)
+    monkeypatch.chdir(tmp_path)
+    assert main(["sheet", "DIV2S_X1"]) == 0
+    capsys.readouterr()
+
+    spoil(run)
+    assert main(["sheet", "DIV2S_X1"]) == 1
+    err = capsys.readouterr().err
+    print(err, end="")
+    assert len(err.splitlines()) == 1 and err.startswith("dl sheet: error: ") and text in err
 
 
 def test_values_missing_and_garbled(tmp_path):

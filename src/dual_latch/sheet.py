@@ -12,6 +12,7 @@ FUNCTIONS = {
 }
 KIT_BENCH = "tog_kit"
 KIT_CELL = "sg13g2_dfrbp_1 as a toggle"
+NO_RESULTS = "no signoff results in {run}: run `make` or `signoff run signoff/dual-latch.toml` first"
 
 
 class SheetError(Exception):
@@ -31,23 +32,25 @@ def table(header, rows):
     return lines
 
 
-def measured_rows(cell, spec_rows, corners, measured):
-    """The cell's specification rows as measured in the last signoff run."""
-    rows = []
+def cell_rows(cell, spec_rows):
+    """The cell's specification rows, less those of the kit flop in the cell's bench."""
     prefixes = (f"{cell}.", f"tog_{cell.lower()}.", f"period_{cell.lower()}.")
-    for row in spec_rows:
-        if not row["figure"].startswith(prefixes):
-            continue
+    return [row for row in spec_rows if row["figure"].startswith(prefixes)
+            and not row["figure"].split(".", 1)[1].startswith("kit_")]
+
+
+def measured_rows(rows, verdicts, measured):
+    """One line for each value of each row, with signoff's verdict on the row."""
+    lines = []
+    for row in rows:
+        verdict, text = verdicts.get(row["name"], ("not measured", ""))
         found = [(where, value, unit) for (name, where), (value, unit) in measured.items()
                  if name == row["name"]]
         if not found:
-            rows.append([row["about"], "", row.get("unit", ""), results.bounds(row), "not measured"])
-        for where, value, unit in sorted(found):
-            status = "met" if results.holds(row, value) else "missed"
-            if row.get("stretch"):
-                status += " (stretch)"
-            rows.append([row["about"], f"{value:.4g}", unit, f"{results.bounds(row)} at {where}", status])
-    return rows
+            lines.append([row["name"], "", "", text, verdict])
+        for where, value, unit in found:
+            lines.append([row["name"], where, f"{value:.4g} {unit}".strip(), text, verdict])
+    return lines
 
 
 def kit_rows(run=results.RUN):
@@ -63,7 +66,26 @@ def kit_rows(run=results.RUN):
     return rows
 
 
-def sheet(cell, lib_dir="lib", run=results.RUN, limits=results.LIMITS):
+def run_results(run):
+    """signoff's verdicts and values of the last full run."""
+    run = Path(run)
+    try:
+        data = results.report(run / "report.json")
+    except FileNotFoundError:
+        raise SheetError(NO_RESULTS.format(run=run))
+    except OSError as error:
+        raise SheetError(f"unreadable report {run / 'report.json'}: {error.strerror}")
+    except ValueError as error:
+        raise SheetError(str(error))
+    try:
+        verdicts = results.spec_verdicts(data, run / "report.json")
+        measured = results.values(run / "spec" / "values.csv")
+    except ValueError as error:
+        raise SheetError(str(error))
+    return verdicts, measured
+
+
+def sheet(cell, lib_dir="lib", run=results.RUN, specification=(results.LIMITS, results.CONFIG)):
     plan = plan_for(cell)
     lines = [f"# {cell}", "", FUNCTIONS.get(cell, ""), ""]
 
@@ -92,12 +114,13 @@ def sheet(cell, lib_dir="lib", run=results.RUN, limits=results.LIMITS):
     lines += table(["Figure", "typ (tt, 1.2 V, 25 C)", "slow (ss, 1.08 V, 125 C)"], rows) + [""]
 
     lines += ["## Measured in the last signoff run", ""]
+    verdicts, measured = run_results(run)
     try:
-        measured = results.values(Path(run) / "spec" / "values.csv")
-    except ValueError as error:
-        raise SheetError(str(error))
-    spec_rows, corners = results.specification(limits)
-    lines += table(["Row", "Value", "Unit", "Limit", "Status"], measured_rows(cell, spec_rows, corners, measured))
+        spec_rows = results.spec_rows(specification)
+    except (OSError, ValueError) as error:
+        raise SheetError(f"unreadable specification: {error}")
+    lines += table(["Row", "Where", "Value", "signoff's finding", "Status"],
+                   measured_rows(cell_rows(cell, spec_rows), verdicts, measured))
     kit = kit_rows(run)
     if kit:
         lines += ["", f"The kit's own divider in the same run, under the same drive and load:", ""]
