@@ -44,6 +44,7 @@ def test_missing_liberty_and_cell(library, tmp_path):
 RUN = CASES / "sheet_run"
 LIBRARIES = Path(__file__).parents[1] / "lib"
 SPECIFICATION = (RUN / "limits.toml", RUN / "config.toml")
+KIT = "sg13g2_dfrbp_1 as a toggle"
 
 
 def datasheet(run=RUN):
@@ -106,6 +107,27 @@ def test_verdicts_follow_the_report_not_the_limits(tmp_path):
     assert found[("div2s_x1_fmax_ss", "ss")] == "met"
     assert found[("div2s_x1_fmax_stretch", "tt")] == "stretch met"
     assert found[("div2s_x1_area_stretch", "the bounding box of DIV2S_X1")] == "stretch missed"
+
+
+def test_kit_flop_beside_the_cell():
+    text = datasheet()
+    assert table_after(text, "| Cell |") == [
+        ["DIV2S_X1", "tt", "1.822 GHz", "86.59 fJ"],
+        [KIT, "tt", "3.2 GHz", "131.2 fJ"],
+        ["DIV2S_X1", "ss", "1.041 GHz", "68.5 fJ"],
+        [KIT, "ss", "1.95 GHz", "105.7 fJ"],
+    ]
+    assert not any(row[0].startswith("kit_") for row in table_after(text, "| Row |"))
+
+
+def test_kit_flop_not_measured_at_one_corner(tmp_path):
+    run = copy_run(tmp_path)
+    values = run / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith(("kit_fmax_ss", "kit_energy_ss"))))
+    rows = table_after(datasheet(run), "| Cell |")
+    assert rows[1] == [KIT, "tt", "3.2 GHz", "131.2 fJ"]
+    assert rows[3] == [KIT, "ss", "not measured", "not measured"]
 
 
 def test_no_results_names_the_command(tmp_path):

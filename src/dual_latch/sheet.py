@@ -10,7 +10,6 @@ FUNCTIONS = {
                 "rate. The cell has no reset and powers up in either state. The Verilog "
                 "model and Liberty take state 0.",
 }
-KIT_BENCH = "tog_kit"
 KIT_CELL = "sg13g2_dfrbp_1 as a toggle"
 NO_RESULTS = "no signoff results in {run}: run `make` or `signoff run signoff/dual-latch.toml` first"
 
@@ -33,7 +32,7 @@ def table(header, rows):
 
 
 def cell_rows(cell, spec_rows):
-    """The cell's specification rows, less those of the kit flop in the cell's bench."""
+    """The cell's specification rows; rows of the kit flop in the cell's bench go to the kit table."""
     prefixes = (f"{cell}.", f"tog_{cell.lower()}.", f"period_{cell.lower()}.")
     return [row for row in spec_rows if row["figure"].startswith(prefixes)
             and not row["figure"].split(".", 1)[1].startswith("kit_")]
@@ -53,16 +52,20 @@ def measured_rows(rows, verdicts, measured):
     return lines
 
 
-def kit_rows(run=results.RUN):
+def figure(measured, row, corner):
+    if (row, corner) not in measured:
+        return "not measured"
+    value, unit = measured[(row, corner)]
+    return f"{value:.4g} {unit}".strip()
+
+
+def kit_rows(cell, measured):
+    """The cell's rate and energy beside the kit flop's, from the same run's values."""
     rows = []
     for corner in ("tt", "ss"):
-        folder = Path(run) / "spec" / KIT_BENCH / corner
-        try:
-            figures = results.printed(folder)
-        except ValueError:
-            continue
-        rows.append([KIT_CELL, corner, f"{figures.get('fmax_ghz', float('nan')):.3g} GHz",
-                     f"{figures.get('energy_fj', float('nan')):.4g} fJ"])
+        for name, prefix in ((cell, cell.lower()), (KIT_CELL, "kit")):
+            rows.append([name, corner, figure(measured, f"{prefix}_fmax_{corner}", corner),
+                         figure(measured, f"{prefix}_energy_{corner}", corner)])
     return rows
 
 
@@ -121,8 +124,6 @@ def sheet(cell, lib_dir="lib", run=results.RUN, specification=(results.LIMITS, r
         raise SheetError(f"unreadable specification: {error}")
     lines += table(["Row", "Where", "Value", "signoff's finding", "Status"],
                    measured_rows(cell_rows(cell, spec_rows), verdicts, measured))
-    kit = kit_rows(run)
-    if kit:
-        lines += ["", f"The kit's own divider in the same run, under the same drive and load:", ""]
-        lines += table(["Cell", "Corner", "fmax", "Energy per output cycle"], kit)
+    lines += ["", "The kit's own divider in the same run, under the same drive and load:", ""]
+    lines += table(["Cell", "Corner", "fmax", "Energy per output cycle"], kit_rows(cell, measured))
     return "\n".join(lines) + "\n"

@@ -57,7 +57,7 @@ CI has just built.
 |---|---|
 | `dl gen CELL... --out build/` | draws the devices with the kit's Magic generators, places and wires them with klayout.db, and writes build/gds/CELL.gds (flat, one top cell), build/lef/CELL.lef and build/lef/dual_latch.lef (the site). An unknown cell, a cell that is not built yet, a missing Magic or kit, or a Magic run that fails stops it with one error line and no GDS or LEF. An `--out` folder that cannot be written stops it with one error line before Magic runs, and nothing is written |
 | `dl char [--corner typ] [--corner slow]` | runs `signoff extract`, then one ngspice process per corner on the extracted netlists, and writes build/lib/dual_latch_typ_1p20V_25C.lib, build/lib/dual_latch_slow_1p08V_125C.lib and build/verilog/CELL.v. It has no option for another build folder, because `signoff extract` always writes build/extracted. doc/characterisation.rst says how each figure is measured |
-| `dl sheet CELL` | prints the datasheet: function, ports, the Liberty's headline figures at both corners, and the cell's specification rows from the last full `signoff run`, beside the kit flop measured in the same run. Each row's values come from build/signoff/dual-latch/spec/values.csv and its status from signoff's report.json as signoff gives it (met, missed, pending with the reason, stretch met or missed, not measured). A cell that is not built yet is named as such. Missing results stop it with one error line that names the command which makes them, and a garbled report or values file stops it with one error line |
+| `dl sheet CELL` | prints the datasheet: function, ports, the Liberty's headline figures at both corners, and the cell's specification rows from the last full `signoff run`. Each row's values come from build/signoff/dual-latch/spec/values.csv and its status from signoff's report.json as signoff gives it (met, missed, pending with the reason, stretch met or missed, not measured). A second table puts the cell's rate and energy at tt and ss beside those of the kit flop, from rows kit_fmax_tt, kit_fmax_ss, kit_energy_tt and kit_energy_ss of the same values.csv. A cell that is not built yet is named as such. Missing results stop it with one error line that names the command which makes them, and a garbled report or values file stops it with one error line |
 | `dl check CELL... --drc --lvs` | runs `signoff run signoff/dual-latch.toml --only drc,lvs --out build/signoff/check` and prints the named cells' items from build/signoff/check/report.json. The full run's results in build/signoff/dual-latch are left as they were. An unknown cell or one that is not built yet is refused before signoff runs. A missing or unreadable report, a cell with no item or a failing item gives a non-zero exit. `--report FILE` reads a report without running signoff |
 
 `--kit` names the kit under `$PDK_ROOT` for `dl gen` (default `ihp-sg13g2`).
