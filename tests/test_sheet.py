@@ -89,6 +89,19 @@ def test_rows_carry_signoff_verdicts():
     }
 
 
+def test_stretch_notes_in_each_outcome():
+    notes = ["stretch row a_stretch, met: 1 GHz (at least 0.5) at tt",
+             "stretch row b_stretch, missed: 1 GHz (at least 6) at tt",
+             "stretch row c_stretch, not measured: there is no [[bench]] named tog_c yet",
+             "c_fmax_tt: the typical corner's own limit"]
+    data = {"checks": {"spec": {"items": [], "notes": notes}}}
+    assert results.spec_verdicts(data) == {
+        "a_stretch": ("stretch met", "1 GHz (at least 0.5) at tt"),
+        "b_stretch": ("stretch missed", "1 GHz (at least 6) at tt"),
+        "c_stretch": ("stretch, not measured", "there is no [[bench]] named tog_c yet"),
+    }
+
+
 def test_verdicts_follow_the_report_not_the_limits(tmp_path):
     run = copy_run(tmp_path)
     report = json.loads((run / "report.json").read_text())
