@@ -1,5 +1,7 @@
 """dl gen and dl check"""
 
+import os
+import sys
 from pathlib import Path
 
 import pytest
@@ -7,6 +9,37 @@ import pytest
 from dual_latch.cli import main
 
 CASES = Path(__file__).parent / "cases"
+
+# Stand-in for signoff: logs its arguments and leaves a report where signoff would
+FAKE_SIGNOFF = """#!{python}
+import shutil
+import os
+import sys
+from pathlib import Path
+
+arguments = sys.argv[1:]
+with open({calls!r}, "a") as log:
+    log.write(" ".join(arguments) + "\\n")
+out = Path(arguments[arguments.index("--out") + 1] if "--out" in arguments else "build/signoff/dual-latch")
+shutil.rmtree(out, ignore_errors=True)
+out.mkdir(parents=True)
+shutil.copy({report!r}, out / "report.json")
+"""
+
+
+@pytest.fixture
+def fake_signoff(tmp_path, monkeypatch):
+    """Put a fake signoff on PATH, work in tmp_path and return the file of its calls."""
+    folder = tmp_path / "fake_bin"
+    folder.mkdir()
+    calls = tmp_path / "signoff_calls.txt"
+    script = folder / "signoff"
+    script.write_text(FAKE_SIGNOFF.format(python=sys.executable, calls=str(calls),
+                                          report=str(CASES / "report_pass.json")))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{sys.prefix}/bin")
+    monkeypatch.chdir(tmp_path)
+    return calls
 
 
 def check(report, *cells):
@@ -37,6 +70,45 @@ def test_check_fails_on_a_bad_report(report, stream, text, capsys):
 
 def test_check_needs_a_check(capsys):
     assert main(["check", "DIV2S_X1", "--report", str(CASES / "report_pass.json")]) == 1
+
+
+def test_check_leaves_the_full_run_alone(fake_signoff, capsys):
+    full = Path("build/signoff/dual-latch")
+    (full / "spec").mkdir(parents=True)
+    (full / "report.json").write_text('{"verdict": "OPEN", "checks": {}}\n')
+    (full / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    before = {path: path.read_bytes() for path in full.rglob("*") if path.is_file()}
+
+    assert main(["check", "DIV2S_X1", "--drc", "--lvs"]) == 0
+    out = capsys.readouterr().out
+    print(out, end="")
+    assert fake_signoff.read_text() == "run signoff/dual-latch.toml --only drc,lvs --out build/signoff/check\n"
+    assert "pass  lvs DIV2S_X1/port_order" in out
+    assert Path("build/signoff/check/report.json").is_file()
+    assert {path: path.read_bytes() for path in full.rglob("*") if path.is_file()} == before
+
+
+@pytest.mark.parametrize("cells, text", [
+    (["NOPE"], "unknown cell NOPE"),
+    (["DIV2S_X1", "DIV2T_X1"], "DIV2T_X1 is not built yet"),
+    (["DIV2CML_KA", "DIV2S_X1"], "DIV2CML_KA is not built yet"),
+])
+def test_check_refuses_a_cell_before_signoff(fake_signoff, capsys, cells, text):
+    assert main(["check", *cells, "--drc"]) == 1
+    err = capsys.readouterr().err
+    print(err, end="")
+    assert text in err
+    assert not fake_signoff.exists()
+
+
+@pytest.mark.parametrize("command", ["gen", "sheet"])
+def test_planned_cell_is_not_built_yet(tmp_path, capsys, command):
+    arguments = [command, "DIV2T_X1"] + (["--out", str(tmp_path)] if command == "gen" else [])
+    assert main(arguments) == 1
+    err = capsys.readouterr().err
+    print(err, end="")
+    assert f"dl {command}: error: DIV2T_X1 is not built yet" in err
+    assert "unknown" not in err
 
 
 def test_gen_unknown_cell(tmp_path, capsys):
@@ -75,6 +147,70 @@ def test_gen_bad_magic_run_leaves_nothing(tmp_path, monkeypatch, capsys, code, t
     assert main(["gen", "DIV2S_X1", "--out", str(out)]) == 1
     assert text in capsys.readouterr().err
     assert not list(out.rglob("*.gds")) and not list(out.rglob("*.lef"))
+
+
+def test_char_refuses_build(fake_signoff, capsys):
+    with pytest.raises(SystemExit) as stop:
+        main(["char", "--build", "x"])
+    err = capsys.readouterr().err
+    print(err, end="")
+    assert stop.value.code == 2
+    assert "unrecognized arguments: --build x" in err
+    assert not fake_signoff.exists()
+
+
+@pytest.fixture
+def fake_magic(tmp_path, monkeypatch):
+    """Put a fake magic on PATH and return the file that it touches when called."""
+    folder = tmp_path / "magic_bin"
+    folder.mkdir()
+    called = tmp_path / "magic_called"
+    (folder / "magic").write_text(f"#!/bin/sh\ntouch {called}\nexit 3\n")
+    (folder / "magic").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return called
+
+
+def one_error_line(err):
+    print(err, end="")
+    lines = err.splitlines()
+    return len(lines) == 1 and lines[0].startswith("dl gen: error: ") and "Traceback" not in err
+
+
+def test_gen_out_below_a_file(tmp_path, fake_magic, capsys):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("a regular file\n")
+    before = sorted(tmp_path.rglob("*"))
+    assert main(["gen", "DIV2S_X1", "--out", str(blocker / "out")]) == 1
+    err = capsys.readouterr().err
+    assert one_error_line(err) and "is not writable" in err
+    assert not fake_magic.exists()
+    assert sorted(tmp_path.rglob("*")) == before
+    assert blocker.read_text() == "a regular file\n"
+
+
+def test_gen_out_in_proc(fake_magic, capsys):
+    assert main(["gen", "DIV2S_X1", "--out", "/proc"]) == 1
+    err = capsys.readouterr().err
+    assert one_error_line(err) and "output folder /proc is not writable" in err
+    assert not fake_magic.exists()
+    assert not Path("/proc/gds").exists() and not Path("/proc/lef").exists()
+
+
+@pytest.mark.skipif(os.geteuid() == 0, reason="root writes into a folder without write permission, "
+                    "so chmod cannot make a read-only --out here")
+def test_gen_out_without_write_permission(tmp_path, fake_magic, capsys):
+    out = tmp_path / "out"
+    out.mkdir()
+    out.chmod(0o555)
+    try:
+        assert main(["gen", "DIV2S_X1", "--out", str(out)]) == 1
+        err = capsys.readouterr().err
+        assert one_error_line(err) and "is not writable" in err
+        assert not fake_magic.exists()
+        assert list(out.iterdir()) == []
+    finally:
+        out.chmod(0o755)
 
 
 def test_gen_writes_one_flat_cell(tmp_path):

@@ -12,11 +12,29 @@ CELLS = {
     "DIV2S_X1": static.div2s_x1_plan,
 }
 
+# A cell moves from PLANNED to CELLS when it is built
+PLANNED = ("DIV2T_X1", "DIV2SR_X1", "DIV23_X1", "DIV2S_X2", "DIV2T_X2", "DIV2CML_NKA", "DIV2CML_KA")
 
-def plan_for(name):
+
+def require_built(name):
+    if name in PLANNED:
+        raise GenerationError(f"{name} is not built yet; built cells: {', '.join(sorted(CELLS))}")
     if name not in CELLS:
         raise GenerationError(f"unknown cell {name}; known cells: {', '.join(sorted(CELLS))}")
+
+
+def plan_for(name):
+    require_built(name)
     return CELLS[name]()
+
+
+def writable(folder):
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=folder):
+            pass
+    except OSError as error:
+        raise GenerationError(f"output folder {folder} is not writable: {error.strerror or error}")
 
 
 def generate(name, out_dir, kit="ihp-sg13g2"):
@@ -26,6 +44,11 @@ def generate(name, out_dir, kit="ihp-sg13g2"):
     gds_path = out_dir / "gds" / f"{name}.gds"
     lef_path = out_dir / "lef" / f"{name}.lef"
     site_path = out_dir / "lef" / "dual_latch.lef"
+
+    # Check every output folder before Magic fills the device cache
+    for folder in (out_dir, gds_path.parent, lef_path.parent, out_dir / "devices"):
+        writable(folder)
+
     for stale in (gds_path, lef_path):
         stale.unlink(missing_ok=True)
 
