@@ -9,27 +9,7 @@ from pathlib import Path
 RUN = Path("build/signoff/dual-latch")
 LIMITS = Path("signoff/dual-latch.limits.toml")
 CONFIG = Path("signoff/dual-latch.toml")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 STRETCH = re.compile(r"^stretch row (\S+), (met|missed|not measured): (.*)$")
-
-
-def printed(folder):
-    """Figures printed as name = number in a bench run's deck and post logs."""
-    figures = {}
-    for log in ("run.log", "post.log"):
-        path = Path(folder) / log
-        if not path.is_file():
-            raise ValueError(f"no {path}")
-        for line in path.read_text().splitlines():
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
-def specification(limits=LIMITS):
-    data = tomllib.loads(Path(limits).read_text())
-    return data["spec"], [corner["name"] for corner in data["corner"]]
 
 
 def spec_rows(paths=(LIMITS, CONFIG)):
@@ -103,16 +83,3 @@ def spec_verdicts(data, path=RUN / "report.json"):
         name, outcome, text = match.groups()
         verdicts[name] = (f"stretch {outcome}" if outcome != "not measured" else "stretch, not measured", text)
     return verdicts
-
-
-def bounds(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return ", ".join(parts)
-
-
-def holds(row, value):
-    return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
