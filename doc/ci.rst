@@ -4,42 +4,47 @@ CI and its time
 CI runs ``bash .ci/run`` on a fresh clone. It checks that Magic, Netgen, KLayout,
 ngspice and signoff are on ``PATH`` and that ``PDK_ROOT`` is set, then runs
 ``make test``. That target makes the virtual environment, runs the unit tests,
-generates every cell and runs ``signoff run signoff/dual-latch.toml`` whole. CI fails
+generates every cell, characterises them, runs the energy cross-check, places and
+routes the block and runs ``signoff run signoff/dual-latch.toml`` whole. CI fails
 when any of these fails, and passes on SIGNOFF OPEN only while every failing item
 is in signoff/pending.
 
-.. list-table:: Whole CI run on a fresh clone with an empty HOME
+.. list-table:: Whole CI runs on a fresh clone with an empty HOME
    :header-rows: 1
 
    * - Machine
      - Wall time
      - Commit
    * - this machine under ``taskset -c 0,1`` (2 cores)
-     - 4 min 47 s
-     - 8729c3c
+     - 19 min 44 s
+     - 109f6ef
    * - this machine, 8 cores
-     - 4 min 14 s
-     - c4a9d69
+     - 13 min 31 s
+     - ede1bc3
 
-``make test`` prints the time of each step as it ends. In that run they were:
+Other simulations ran on the machine during both runs, and those of the 2-core run
+were not all kept off its two cores, so both times are upper bounds. ``make test``
+prints the time of each step as it ends. In the 2-core run they were:
 
-.. list-table:: Steps on 2 cores
+.. list-table:: Steps on 2 cores, commit 109f6ef
    :header-rows: 1
 
    * - Step
      - Time
-   * - unit tests
-     - 3 s
+   * - unit tests, with the toggle deck run on stand-in cells
+     - 32 s
    * - ``dl gen``
-     - 1 s
+     - 2 s
    * - ``dl char``, both corners side by side
-     - 77 s
-   * - energy cross-check
-     - 6 s
+     - 236 s
+   * - energy cross-check, two points at each corner
+     - 66 s
+   * - ``make block`` (synth 14 s, floorplan 22 s, place 30 s, cts 21 s, route 49 s,
+       finish 36 s, then the row and min_period checks)
+     - about 180 s
    * - ``signoff run``, with the toggle and period benches at both corners
-     - 134 s
-   * - virtual environment, ``make block`` and the stand-in for the kit rows
-     - 66 s together, the rest of the run, not timed apart
+     - 639 s
 
-The first runs of the project, with only the drawn checks, took 44 s on 2 cores
-(commit 5b7ceec). The plan's budget is 60 minutes on 2 cores.
+The toggle bench tog_div2s_x1 measures DIV2S_X1 and the kit flop in one ngspice
+run a corner, so each of its transient runs simulates all three setups. It is the
+longest part of ``signoff run``. The plan's budget is 60 minutes on 2 cores.

@@ -74,7 +74,7 @@ check that signoff makes.
 ## Results
 
 The results come from the `signoff run signoff/dual-latch.toml` of a CI run on a
-fresh clone at commit 8729c3c, on this machine pinned to two cores, which ended in
+fresh clone at commit 109f6ef, on this machine pinned to two cores, which ended in
 SIGNOFF OPEN with every open item in signoff/pending.
 
 | Check | DIV2S_X1 |
@@ -109,8 +109,10 @@ same run.
 | min_period, typ and slow (Liberty) | 0.519 ns and 0.838 ns | |
 
 DIV2S_X1 takes 34% less energy per output cycle than the kit flop, but it toggles at
-57% of its rate. It misses the specification's rows for rate (4.2 GHz at tt, 2.3
-GHz at ss) and energy (60 fJ at tt, 50 fJ at ss). The wiring of the double-height
+57% of its rate. signoff records these ratios as goals in the same run: rate 0.569 at
+tt and 0.534 at ss, energy 0.660 at tt and 0.648 at ss.
+
+It misses the specification's rows for rate (4.2 GHz at tt, 2.3 GHz at ss) and energy (60 fJ at tt, 50 fJ at ss). The wiring of the double-height
 layout, about 25 fF on the signal nets against a few fF of gates, sets both. A study
 of five latch topologies with 1.5 to 2 fF of wiring per net found none that meets
 both rows at once (doc/design_review.rst, finding 17). In the same run the kit
