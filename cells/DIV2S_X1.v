@@ -18,8 +18,8 @@ module DIV2S_X1 (Q, Q_N, CLK);
 
 	// Timing
 	specify
-		(posedge CLK => (Q : Q_N)) = (0.3070, 0.4008);
-		(posedge CLK => (Q_N : Q)) = (0.6846, 0.5499);
+		(posedge CLK => (Q : Q_N)) = (0.2011, 0.2701);
+		(posedge CLK => (Q_N : Q)) = (0.4420, 0.3653);
 	endspecify
 
 endmodule

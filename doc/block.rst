@@ -202,7 +202,7 @@ After the flow, ``block/min_period.tcl`` times the routed block at the slow corn
 with OpenSTA's ``report_check_types -min_period`` and fails if a clock pin runs
 faster than the ``min_period`` of its Liberty. In the run below ``u_stage0/CLK``
 had 2.5 ns against 0.84 ns, a slack of 1.66 ns. ``make block`` then runs the same
-check with ``tests/cases/fbdiv_fast.sdc``, whose 0.7 ns clock is too fast, and
+check with ``tests/cases/fbdiv_fast.sdc``, whose 0.5 ns clock is too fast, and
 fails unless the check refuses it.
 
 With two corners, OpenSTA takes the ripple of the divided clocks from the slow

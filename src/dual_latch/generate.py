@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import devices, lef, static
 from .devices import GenerationError
-from .layout import RowCellBuilder
+from .layout import Builder
 
 CELLS = {
     "DIV2S_X1": static.div2s_x1_plan,
@@ -58,7 +58,7 @@ def generate(name, out_dir, kit="ihp-sg13g2"):
     paths = devices.build([*mos.values(), *ties.values()], out_dir / "devices", kit)
 
     print(f"dl gen: {name}: placing and wiring")
-    builder = RowCellBuilder(plan, {key: paths[spec] for key, spec in mos.items()},
+    builder = Builder(plan, {key: paths[spec] for key, spec in mos.items()},
                              {kind: paths[spec] for kind, spec in ties.items()})
     cell_layout = builder.build()
 

@@ -1,4 +1,4 @@
-"""Row cell layout with klayout.db"""
+"""Compact row cell layout with klayout.db"""
 
 from dataclasses import dataclass, field
 
@@ -8,39 +8,41 @@ from . import devices, lef, template as tp
 
 DBU = 0.001
 
-# Track rows of the lower row, counted from the NMOS side; the upper row is mirrored
-TRACKS = (1.05, 1.43, 1.81, 2.19, 2.57)
-NMOS_CENTER_MIN = 0.56
-NMOS_BOTTOM_MIN = 0.48
-PMOS_CENTER_MAX = 3.23
-PMOS_TOP_MAX = 3.30
-TERMINAL_OFFSET = 0.27
+# Row coordinates run from a row's VSS rail (y = 0) to the VDD rail (3.78); the
+# upper row is the lower one mirrored about the VDD rail.
+N_TOP = 1.44
+P_BOTTOM = 2.06
+GAP_Y = 1.75
+LAND = 0.30
+N_LAND_Y = N_TOP - LAND / 2
+P_LAND_Y = P_BOTTOM + LAND / 2
 
 # Drawn sizes that follow the kit's rules
-POLY_WIDTH = 0.13
+POLY = 0.13
+POLY_PAD = 0.30
 CONT = 0.16
-CONT_POLY_ENCLOSURE = 0.07
+METAL1 = 0.16
+METAL1_END = 0.05
 VIA1 = 0.19
-METAL1_WIDTH = 0.16
-METAL2_WIDTH = 0.20
-METAL2_END = 0.05
-TRACK_LANDING = (0.29, 0.21)
-TERMINAL_LANDING = (0.36, 0.26)
-STUB_WIDTH = 0.26
+VIA1_PAD = (0.29, 0.21)
+METAL2 = 0.20
+ALONE_METAL1 = 0.36
+CONT_ENCLOSURE = 0.07
+
+# Supply Activ stops Act.b short of the tie strips under the rails
+TIE_CLEAR = 0.15 + 0.21
 
 SUPPLIES = ("VDD", "VSS")
 
 
 @dataclass
-class Device:
+class Mos:
     name: str
     model: str
     w: float
-    row: str
-    column: int
-    left: str
-    right: str
+    drain: str
     gate: str
+    source: str
 
     @property
     def band(self):
@@ -48,62 +50,14 @@ class Device:
 
 
 @dataclass
-class Gate:
-    row: str
-    column: int
-    side: str
-    track: int
-    net: str
-
-
-@dataclass
-class Track:
-    row: str
-    track: int
-    net: str
-    x0: float
-    x1: float
-
-
-@dataclass
-class Vertical:
-    x: float
-    net: str
-    points: list
-
-
-@dataclass
-class Strap:
-    row: str
-    band: str
-    x0: float
-    x1: float
-    net: str
-
-
-@dataclass
-class PinBar:
-    net: str
-    row: str
-    x: float
-    y0: float
-    y1: float
-
-
-@dataclass
 class Plan:
+    """What the rest of the package needs to know of a row cell, and how to draw it."""
     name: str
     sites: int
-    columns: list
     devices: list
-    gates: list
-    tracks: list
-    verticals: list
-    straps: list
-    pins: dict
     directions: dict
-    bars: list = field(default_factory=list)
-    ports: list = field(default_factory=list)
+    ports: list
+    draw: object
     start: dict = field(default_factory=dict)
     functions: dict = field(default_factory=dict)
     next_state: str = ""
@@ -119,22 +73,6 @@ class Plan:
 
 def row_y(row, y):
     return y if row == "lower" else tp.HEIGHT - y
-
-
-def nmos_center(w):
-    return max(NMOS_CENTER_MIN, NMOS_BOTTOM_MIN + w / 2)
-
-
-def pmos_center(w):
-    return min(PMOS_CENTER_MAX, PMOS_TOP_MAX - w / 2)
-
-
-def band_center(row, band, w):
-    return row_y(row, nmos_center(w) if band == "n" else pmos_center(w))
-
-
-def track_y(row, index):
-    return row_y(row, TRACKS[index - 1])
 
 
 def integer_trans(trans, source_dbu):
@@ -166,9 +104,6 @@ class CellLayout:
         self.cell.shapes(self.layer["Metal1.text"]).insert(
             db.DText(text, db.DTrans(db.DVector(x, y))))
 
-    def region(self, layer):
-        return db.Region(self.cell.begin_shapes_rec(self.layer[layer]))
-
     def flatten(self):
         self.cell.flatten(-1, True)
         for layer in self.layer.values():
@@ -178,59 +113,39 @@ class CellLayout:
                 self.cell.shapes(layer).insert(merged)
 
 
-@dataclass
-class PlacedDevice:
-    device: Device
-    gate_x: float
-    band_y: float
-    left_x: float
-    right_x: float
-    channel: db.DBox
-
-
 def read_device(path):
-    """Load a generated device, keep its drawn layers and find its gate and contacts."""
+    """Load a generated device's Activ and GatPoly, and find its channel."""
     source = db.Layout()
     source.read(str(path))
     top = source.top_cells()[0]
     keep = {}
-    for name in ("Activ", "GatPoly", "Cont", "Metal1"):
+    for name in ("Activ", "GatPoly"):
         index = source.find_layer(*tp.LAYERS[name])
         region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
         keep[name] = region.merged()
     channel = (keep["Activ"] & keep["GatPoly"]).bbox().to_dtype(source.dbu)
-    centre = channel.center()
-    contacts = [c.bbox().to_dtype(source.dbu).center() for c in keep["Cont"].each()]
-    left = [p.x - centre.x for p in contacts if p.x < centre.x]
-    right = [p.x - centre.x for p in contacts if p.x > centre.x]
-    if channel.empty() or not left or not right:
-        raise devices.GenerationError(f"{path.name}: no gate or source and drain contacts")
-    return keep, source.dbu, centre, min(left, key=abs), min(right, key=abs), channel
+    if channel.empty():
+        raise devices.GenerationError(f"{path.name}: no gate")
+    return keep, source.dbu, channel, keep["Activ"].bbox().to_dtype(source.dbu)
 
 
-class RowCellBuilder:
+class Builder:
+    """Draws a row cell from calls in row coordinates."""
+
     def __init__(self, plan, device_gds, tie_gds):
         self.plan = plan
         self.device_gds = device_gds
         self.tie_gds = tie_gds
         self.out = CellLayout(plan.name, plan.width)
-        self.placed = {}
+        self.channels = {}
+        self.devices = {device.name: device for device in plan.devices}
 
     def build(self):
         self.draw_template()
-        for device in self.plan.devices:
-            self.place_device(device)
-        for gate in self.plan.gates:
-            self.draw_gate(gate)
-        for track in self.plan.tracks:
-            self.draw_track(track)
-        for strap in self.plan.straps:
-            self.draw_strap(strap)
-        for vertical in self.plan.verticals:
-            self.draw_vertical(vertical)
-        self.draw_supply_stubs()
-        self.draw_pins()
+        self.plan.draw(self)
+        self.draw_rail_labels()
         self.out.flatten()
+        self.draw_pins()
         return self.out
 
     # Template
@@ -262,115 +177,115 @@ class RowCellBuilder:
             self.out.cell.shapes(self.out.layer[name]).insert(
                 region.transformed(integer_trans(trans, source.dbu)))
 
-    # Devices
-    def place_device(self, device):
-        shapes, dbu, centre, left, right, channel = read_device(
-            self.device_gds[(device.model, device.w)])
-        x = self.plan.columns[device.column]
-        y = band_center(device.row, device.band, device.w)
-        mirror = device.row == "upper"
-        to_origin = db.DCplxTrans(1.0, 0, False, -centre.x, -centre.y)
-        place = db.DCplxTrans(1.0, 0, mirror, x, y) * to_origin
-        for name, region in shapes.items():
-            self.out.cell.shapes(self.out.layer[name]).insert(
-                region.transformed(integer_trans(place, dbu)))
-        for offset in (left, right):
-            if not 0.2 <= abs(offset) <= 0.34:
-                raise devices.GenerationError(
-                    f"{device.name}: contact {offset:.3f} um from the gate, outside 0.2 to 0.34")
-        self.placed[device.name] = PlacedDevice(device, x, y, x + left, x + right, place * channel)
+    # Shapes in row coordinates
+    def rect(self, layer, row, x0, y0, x1, y1):
+        self.out.add(layer, box(x0, row_y(row, y0), x1, row_y(row, y1)))
 
-    def terminals(self):
-        for placed in self.placed.values():
-            device = placed.device
-            yield placed, device.left, placed.left_x
-            yield placed, device.right, placed.right_x
+    def path(self, layer, row, points, width):
+        """A Manhattan path whose segments end half a width past each point."""
+        half = width / 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise devices.GenerationError(f"{self.plan.name}: {layer} path bends off the grid at {x0}, {y0}")
+            self.rect(layer, row, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+    # Devices
+    def mos(self, row, name, x):
+        """Place a transistor with its gate at x, its Activ against the band's well-side edge."""
+        device = self.devices[name]
+        shapes, dbu, channel, activ = read_device(self.device_gds[(device.model, device.w)])
+        centre = channel.center()
+        if device.band == "n":
+            y = N_TOP - (activ.top - centre.y)
+        else:
+            y = P_BOTTOM + (centre.y - activ.bottom)
+        mirror = row == "upper"
+        place = db.DCplxTrans(1.0, 0, mirror, x, row_y(row, y)) * db.DCplxTrans(1.0, 0, False, -centre.x, -centre.y)
+        for layer, region in shapes.items():
+            self.out.cell.shapes(self.out.layer[layer]).insert(region.transformed(integer_trans(place, dbu)))
+        self.channels[name] = (row, x, y - channel.height() / 2, y + channel.height() / 2)
+
+    def land(self, row, band, x, via=False, alone=False):
+        """Activ, contact and Metal1 of a diffusion contact column; alone widens the Metal1 to its least area."""
+        y = N_LAND_Y if band == "n" else P_LAND_Y
+        self.rect("Activ", row, x - LAND / 2, y - LAND / 2, x + LAND / 2, y + LAND / 2)
+        self.rect("Cont", row, x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+        wide, tall = (ALONE_METAL1, CONT + 2 * METAL1_END) if alone else (METAL1, CONT + 2 * METAL1_END)
+        self.rect("Metal1", row, x - wide / 2, y - tall / 2, x + wide / 2, y + tall / 2)
+        if via:
+            self.via(row, x, y)
+        return y
+
+    def supply(self, row, band, x):
+        """A diffusion column tied to its band's rail through Activ, contacted beside the rail."""
+        y = N_LAND_Y if band == "n" else P_LAND_Y
+        self.rect("Activ", row, x - LAND / 2, y - LAND / 2, x + LAND / 2, y + LAND / 2)
+        if band == "n":
+            edge, contact, rail = TIE_CLEAR, TIE_CLEAR + CONT_ENCLOSURE + CONT / 2, 0.0
+        else:
+            edge, contact, rail = tp.ROW_HEIGHT - TIE_CLEAR, tp.ROW_HEIGHT - TIE_CLEAR - CONT_ENCLOSURE - CONT / 2, tp.ROW_HEIGHT
+        self.rect("Activ", row, x - LAND / 2, y, x + LAND / 2, edge)
+        self.rect("Cont", row, x - CONT / 2, contact - CONT / 2, x + CONT / 2, contact + CONT / 2)
+        self.rect("Metal1", row, x - CONT / 2 - METAL1_END, min(contact - CONT / 2, rail),
+                  x + CONT / 2 + METAL1_END, max(contact + CONT / 2, rail))
 
     # Gates
-    def draw_gate(self, gate):
-        out = self.out
-        x = self.plan.columns[gate.column]
-        ty = track_y(gate.row, gate.track)
-        ends = []
-        for placed in self.placed.values():
-            device = placed.device
-            if device.row != gate.row or device.column != gate.column:
-                continue
-            if gate.side in ("both", device.band):
-                if device.gate != gate.net:
-                    raise devices.GenerationError(
-                        f"{self.plan.name}: {device.name} gate is {device.gate}, not {gate.net}")
-                channel = placed.channel
-                ends.append(channel.top if abs(channel.top - ty) < abs(channel.bottom - ty)
-                            else channel.bottom)
-        if not ends:
-            raise devices.GenerationError(f"{self.plan.name}: no gate for {gate}")
-        pad = CONT + 2 * CONT_POLY_ENCLOSURE
-        for end in ends:
-            out.add("GatPoly", box(x - POLY_WIDTH / 2, end, x + POLY_WIDTH / 2, ty))
-        out.add("GatPoly", centred(x, ty, pad, pad))
-        out.add("Cont", centred(x, ty, CONT, CONT))
-        out.add("Metal1", centred(x, ty, CONT + 0.1, METAL1_WIDTH))
+    def gate(self, row, name, points, pad=None):
+        """Poly from a device's channel along points, with a contact pad at the last one (pad: its Metal1 size or True)."""
+        _, x, bottom, top = self.channels[name]
+        start_y = points[0][1]
+        edge = top if start_y > top else bottom if start_y < bottom else None
+        if edge is None or points[0][0] != x:
+            raise devices.GenerationError(f"{self.plan.name}: gate of {name} must start at x {x:.3f} outside its channel")
+        self.path("GatPoly", row, [(x, edge), *points], POLY)
+        if pad is True:
+            self.pad(row, *points[-1])
+        elif pad:
+            self.pad(row, *points[-1], metal1=pad)
+
+    def join(self, row, lower, upper):
+        """One poly across the gap between an NMOS and a PMOS of one gate column."""
+        _, x, _, n_top = self.channels[lower]
+        _, x_p, p_bottom, _ = self.channels[upper]
+        if abs(x - x_p) > 1e-6:
+            raise devices.GenerationError(f"{self.plan.name}: {lower} and {upper} are not in one column")
+        self.rect("GatPoly", row, x - POLY / 2, n_top, x + POLY / 2, p_bottom)
+
+    def pad(self, row, x, y, metal1=(CONT + 2 * METAL1_END, CONT)):
+        """A poly contact with its Metal1 (width, height)."""
+        wide, tall = metal1
+        self.rect("GatPoly", row, x - POLY_PAD / 2, y - POLY_PAD / 2, x + POLY_PAD / 2, y + POLY_PAD / 2)
+        self.rect("Cont", row, x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+        self.rect("Metal1", row, x - wide / 2, y - tall / 2, x + wide / 2, y + tall / 2)
 
     # Metal
-    def draw_track(self, track):
-        y = track_y(track.row, track.track)
-        end = TRACK_LANDING[0] / 2
-        self.out.add("Metal1", box(track.x0 - end, y - METAL1_WIDTH / 2,
-                                   track.x1 + end, y + METAL1_WIDTH / 2))
+    def metal1(self, row, points, width=METAL1):
+        self.path("Metal1", row, points, width)
 
-    def draw_strap(self, strap):
-        y = self.band_y(strap.row, strap.band, strap.x0, strap.x1)
-        self.out.add("Metal1", box(strap.x0, y - METAL1_WIDTH / 2, strap.x1, y + METAL1_WIDTH / 2))
+    def via(self, row, x, y, metal1=VIA1_PAD):
+        """Via1 with its Metal1 pad (width, height) and a Metal2 pad along a vertical line."""
+        wide, tall = metal1
+        self.rect("Via1", row, x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
+        self.rect("Metal1", row, x - wide / 2, y - tall / 2, x + wide / 2, y + tall / 2)
+        self.rect("Metal2", row, x - METAL2 / 2, y - VIA1_PAD[0] / 2, x + METAL2 / 2, y + VIA1_PAD[0] / 2)
 
-    def band_y(self, row, band, *xs):
-        for placed in self.placed.values():
-            device = placed.device
-            if device.row == row and device.band == band and any(
-                    abs(x - t) < TERMINAL_OFFSET for x in xs for t in (placed.left_x, placed.right_x)):
-                return placed.band_y
-        raise devices.GenerationError(f"{self.plan.name}: no {band} terminal in the {row} row at {xs}")
+    def metal2(self, x, y0, y1):
+        """A vertical Metal2 line in absolute coordinates, ending past the vias at its ends."""
+        reach = VIA1_PAD[0] / 2
+        self.out.add("Metal2", box(x - METAL2 / 2, min(y0, y1) - reach, x + METAL2 / 2, max(y0, y1) + reach))
 
-    def point_y(self, x, point):
-        row, place = point
-        if place in ("n", "p"):
-            return self.band_y(row, place, x), TERMINAL_LANDING
-        return track_y(row, place), TRACK_LANDING
+    # Pins
+    def label(self, net, row, x, y):
+        self.out.label(net, x, row_y(row, y))
 
-    def draw_vertical(self, vertical):
-        out = self.out
-        ys = []
-        for point in vertical.points:
-            y, landing = self.point_y(vertical.x, point)
-            out.add("Metal1", centred(vertical.x, y, *landing))
-            out.add("Via1", centred(vertical.x, y, VIA1, VIA1))
-            ys.append(y)
-        reach = VIA1 / 2 + METAL2_END
-        out.add("Metal2", box(vertical.x - METAL2_WIDTH / 2, min(ys) - reach,
-                              vertical.x + METAL2_WIDTH / 2, max(ys) + reach))
-
-    def draw_supply_stubs(self):
-        for placed, net, x in self.terminals():
-            if net not in SUPPLIES:
-                continue
-            device = placed.device
-            rail = tp.VDD_RAIL_Y if net == "VDD" else row_y(device.row, 0.0)
-            expected = "p" if net == "VDD" else "n"
-            if device.band != expected:
-                raise devices.GenerationError(f"{device.name}: {net} on a {device.band}MOS terminal")
-            self.out.add("Metal1", box(x - STUB_WIDTH / 2, placed.band_y, x + STUB_WIDTH / 2, rail))
+    def draw_rail_labels(self):
+        middle = self.plan.width / 2
+        self.out.label("VDD", middle, tp.VDD_RAIL_Y)
+        for y in tp.VSS_RAILS_Y:
+            self.out.label("VSS", middle, y)
 
     def draw_pins(self):
         out = self.out
-        for bar in self.plan.bars:
-            out.add("Metal1", box(bar.x - METAL1_WIDTH / 2, row_y(bar.row, bar.y0),
-                                  bar.x + METAL1_WIDTH / 2, row_y(bar.row, bar.y1)))
-        for net, (x, y) in self.plan.pins.items():
-            out.label(net, x, y)
-        middle = self.plan.width / 2
-        out.label("VDD", middle, tp.VDD_RAIL_Y)
-        for y in tp.VSS_RAILS_Y:
-            out.label("VSS", middle, y)
         try:
             pins = lef.pin_regions(out.layout, out.cell)
         except ValueError as error:

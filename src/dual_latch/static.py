@@ -1,120 +1,198 @@
 """Static latch-pair dividers"""
 
-from .layout import Device, Gate, PinBar, Plan, Strap, Track, Vertical
+from .layout import GAP_Y, N_LAND_Y, P_LAND_Y, Mos, Plan, row_y
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
-COLUMNS = [0.57, 1.65, 2.73, 3.81, 4.89]
+# Routing levels in row coordinates: beside the VSS rail and beside the NMOS
+# band, beside the PMOS band and beside the VDD rail. A supply column blocks the
+# levels beside the rails, so only the band-side levels pass it.
+RAIL_OUT, BAND_OUT = 0.505, 0.875
+BAND_IN, RAIL_IN = 2.88, 3.275
+RAIL_TRACK = 0.21
+
+# Contact and gate columns alternate 0.285 um apart; a diffusion break is 0.51 um
+FIRST = 0.39
+PITCH = 0.285
+BREAK = 0.51
+
+# A gate pad beside a supply column moves this far off its column, clear of the
+# supply's Activ; the clock inverter's pad sits this far from its supply column
+BESIDE_SUPPLY = 0.10
+INVERTER_PAD = 0.37
+
+# Clock lines over the internal contact columns of the keepers
+CLK_X = 1.42
+CLKB_X = 2.21
+
+WIDTHS = {
+    "clock": (0.15, 0.22),
+    "gate": (0.15, 0.21),
+    "inverter": (0.33, 0.45),
+    "keeper": (0.15, 0.15),
+    "driver": (0.45, 0.6),
+    "feedback": (0.34, 0.45),
+}
 
 
-def left(column):
-    return round(COLUMNS[column] - 0.27, 3)
+def column(index):
+    return round(FIRST + PITCH * index, 3)
 
 
-def right(column):
-    return round(COLUMNS[column] + 0.27, 3)
+def pair(names, role, nets, gates):
+    """An NMOS and a PMOS: nets are (drain, source) of each, gates (NMOS, PMOS)."""
+    wn, wp = WIDTHS[role]
+    (n_drain, n_source), (p_drain, p_source) = nets
+    return [Mos(names[0], NMOS, wn, n_drain, gates[0], n_source),
+            Mos(names[1], PMOS, wp, p_drain, gates[1], p_source)]
 
 
-def pair(names, widths, row, column, nets, gates):
-    """An NMOS and a PMOS in one column: nets are (left, right) for N and P."""
-    (n_left, n_right), (p_left, p_right) = nets
-    n_gate, p_gate = gates
-    return [
-        Device(names[0], NMOS, widths[0], row, column, n_left, n_right, n_gate),
-        Device(names[1], PMOS, widths[1], row, column, p_left, p_right, p_gate),
-    ]
+DEVICES = (
+    # clock inverter
+    pair(("XN1", "XP1"), "clock", (("CLKB", "VSS"), ("CLKB", "VDD")), ("CLK", "CLK"))
+    # first latch, transparent while CLK is low
+    + pair(("XN2", "XP2"), "gate", (("M", "Q_N"), ("M", "Q_N")), ("CLKB", "CLK"))
+    + pair(("XN3", "XP3"), "inverter", (("MB", "VSS"), ("MB", "VDD")), ("M", "M"))
+    + pair(("XN5", "XP5"), "keeper", (("M", "N4"), ("M", "P4")), ("CLK", "CLKB"))
+    + pair(("XN4", "XP4"), "keeper", (("N4", "VSS"), ("P4", "VDD")), ("MB", "MB"))
+    # second latch, transparent while CLK is high
+    + pair(("XN6", "XP6"), "gate", (("S", "MB"), ("S", "MB")), ("CLK", "CLKB"))
+    + pair(("XN7", "XP7"), "driver", (("Q", "VSS"), ("Q", "VDD")), ("S", "S"))
+    + pair(("XN9", "XP9"), "keeper", (("S", "N8"), ("S", "P8")), ("CLKB", "CLK"))
+    + pair(("XN8", "XP8"), "keeper", (("N8", "VSS"), ("P8", "VDD")), ("Q", "Q"))
+    # inverted output, fed back to the first latch
+    + pair(("XN10", "XP10"), "feedback", (("Q_N", "VSS"), ("Q_N", "VDD")), ("Q", "Q"))
+)
+
+
+def place(cell, row, gates, lands, supplies):
+    """Transistor pairs at gate columns, contact columns and supply columns."""
+    for index, (n, p) in gates.items():
+        cell.mos(row, n, column(index))
+        cell.mos(row, p, column(index))
+    for index, alone in lands.items():
+        for band in ("n", "p"):
+            cell.land(row, band, column(index), alone=alone)
+    for x in supplies:
+        cell.supply(row, "n", x)
+        cell.supply(row, "p", x)
+
+
+def draw_lower(cell):
+    """The Q_N inverter and the first latch, one diffusion strip a band."""
+    row, x = "lower", column
+    place(cell, row, {1: ("XN10", "XP10"), 3: ("XN2", "XP2"), 5: ("XN5", "XP5"),
+                      7: ("XN4", "XP4"), 9: ("XN3", "XP3")},
+          {2: False, 4: False, 6: True, 10: True}, [x(0), x(8)])
+
+    # Link Q_N and M through the gap, and run M to the latch's inverter
+    for index in (2, 4):
+        cell.metal1(row, [(x(index), N_LAND_Y), (x(index), P_LAND_Y)])
+    cell.metal1(row, [(x(4), GAP_Y), (x(9), GAP_Y)])
+    cell.join(row, "XN3", "XP3")
+    cell.pad(row, x(9), GAP_Y)
+
+    # Link MB on Metal2, and take it past the VSS column to the keeper's data gate
+    keeper_data = x(7) - BESIDE_SUPPLY
+    for y in (N_LAND_Y, P_LAND_Y):
+        cell.via(row, x(10), y)
+    cell.join(row, "XN4", "XP4")
+    cell.gate(row, "XP4", [(x(7), BAND_IN), (keeper_data, BAND_IN)], pad=True)
+    cell.metal1(row, [(x(10), P_LAND_Y), (x(10), BAND_IN), (keeper_data, BAND_IN)])
+
+    # Bring Q down to the Q_N inverter's gate
+    q_pad = x(1) + 0.085
+    cell.join(row, "XN10", "XP10")
+    cell.gate(row, "XP10", [(x(1), BAND_IN), (q_pad, BAND_IN)], pad=True)
+    cell.metal1(row, [(x(0), BAND_IN), (q_pad, BAND_IN)])
+    cell.via(row, x(0), BAND_IN)
+
+    # Clock the transmission gate and the keeper's clocked half
+    cell.gate(row, "XN2", [(x(3), BAND_OUT)], pad=True)
+    cell.gate(row, "XP2", [(x(3), BAND_IN)], pad=True)
+    cell.gate(row, "XN5", [(x(5), RAIL_OUT)], pad=True)
+    cell.gate(row, "XP5", [(x(5), RAIL_IN)], pad=True)
+    cell.metal1(row, [(x(3), BAND_IN), (CLK_X + 0.30, BAND_IN)])
+    cell.via(row, CLK_X, BAND_IN)
+    cell.metal1(row, [(CLK_X, RAIL_OUT), (x(5), RAIL_OUT)])
+    cell.via(row, CLK_X, RAIL_OUT)
+    cell.metal1(row, [(x(3), BAND_OUT), (CLKB_X, BAND_OUT)])
+    cell.via(row, CLKB_X, BAND_OUT)
+    cell.metal1(row, [(x(5), RAIL_IN), (CLKB_X, RAIL_IN)], RAIL_TRACK)
+    cell.via(row, CLKB_X, RAIL_IN)
+
+    cell.label("Q_N", row, x(2), GAP_Y)
+
+
+def draw_upper(cell):
+    """The second latch, then the clock inverter in a strip of its own."""
+    row, x = "upper", column
+    place(cell, row, {1: ("XN7", "XP7"), 3: ("XN8", "XP8"), 5: ("XN9", "XP9"), 7: ("XN6", "XP6")},
+          {0: True, 4: True, 6: False, 8: False}, [x(2)])
+    vss = x(8) + BREAK + PITCH
+    clock = vss + PITCH
+    clkb = clock + PITCH
+    cell.mos(row, "XN1", clock)
+    cell.mos(row, "XP1", clock)
+    cell.supply(row, "n", vss)
+    cell.supply(row, "p", vss)
+    for band in ("n", "p"):
+        cell.land(row, band, clkb)
+
+    # Link S and CLKB through the gap, and run S to the driver
+    for at in (x(6), clkb):
+        cell.metal1(row, [(at, N_LAND_Y), (at, P_LAND_Y)])
+    cell.metal1(row, [(x(1), GAP_Y), (x(6), GAP_Y)])
+    cell.join(row, "XN7", "XP7")
+    cell.pad(row, x(1), GAP_Y)
+
+    # Take Q past the VSS column to the keeper's data gate, on a track that is also the pin
+    keeper_data = x(3) + BESIDE_SUPPLY
+    for y in (N_LAND_Y, P_LAND_Y):
+        cell.via(row, x(0), y)
+    cell.join(row, "XN8", "XP8")
+    cell.gate(row, "XP8", [(x(3), BAND_IN), (keeper_data, BAND_IN)], pad=True)
+    cell.metal1(row, [(x(0), P_LAND_Y), (x(0), BAND_IN), (keeper_data, BAND_IN)])
+
+    # Link MB through the gap, and take it beside the P land to the line from below
+    cell.metal1(row, [(x(8), N_LAND_Y), (x(8), P_LAND_Y), (x(10), P_LAND_Y)])
+    cell.via(row, x(10), P_LAND_Y)
+
+    # Clock the keeper's clocked half, the transmission gate and the clock inverter
+    cell.gate(row, "XN9", [(x(5), RAIL_OUT)], pad=True)
+    cell.gate(row, "XP9", [(x(5), RAIL_IN)], pad=True)
+    cell.gate(row, "XN6", [(x(7), BAND_OUT)], pad=True)
+    cell.gate(row, "XP6", [(x(7), BAND_IN)], pad=True)
+    cell.join(row, "XN1", "XP1")
+    inverter = vss + INVERTER_PAD
+    cell.gate(row, "XN1", [(clock, BAND_OUT), (inverter, BAND_OUT)], pad=True)
+    cell.metal1(row, [(CLK_X, RAIL_IN), (x(5), RAIL_IN)], RAIL_TRACK)
+    cell.via(row, CLK_X, RAIL_IN)
+    cell.metal1(row, [(CLK_X, BAND_OUT), (inverter, BAND_OUT)])
+    cell.via(row, CLK_X, BAND_OUT)
+    cell.metal1(row, [(x(5), RAIL_OUT), (CLKB_X, RAIL_OUT)])
+    cell.via(row, CLKB_X, RAIL_OUT)
+    cell.metal1(row, [(CLKB_X, BAND_IN), (clkb, BAND_IN), (clkb, P_LAND_Y)])
+    cell.via(row, CLKB_X, BAND_IN)
+
+    cell.label("Q", row, x(2), BAND_IN)
+    cell.label("CLK", row, x(6), BAND_OUT)
+
+
+def draw_div2s_x1(cell):
+    draw_lower(cell)
+    draw_upper(cell)
+    lower = lambda y: row_y("lower", y)
+    upper = lambda y: row_y("upper", y)
+    cell.metal2(column(0), lower(BAND_IN), upper(N_LAND_Y))
+    cell.metal2(CLK_X, lower(RAIL_OUT), upper(BAND_OUT))
+    cell.metal2(CLKB_X, lower(BAND_OUT), upper(RAIL_OUT))
+    cell.metal2(column(10), lower(N_LAND_Y), upper(P_LAND_Y))
 
 
 def div2s_x1_plan():
-    lo, up = "lower", "upper"
-    devices = (
-        # clock inverter
-        pair(("XN1", "XP1"), (0.30, 0.45), lo, 0, (("VSS", "CLKB"), ("VDD", "CLKB")), ("CLK", "CLK"))
-        # first latch keeper, clocked half
-        + pair(("XN5", "XP5"), (0.15, 0.15), lo, 1, (("VSS", "N4"), ("VDD", "P4")), ("CLK", "CLKB"))
-        # first latch keeper, data half
-        + pair(("XN4", "XP4"), (0.15, 0.15), lo, 2, (("N4", "M"), ("P4", "M")), ("MB", "MB"))
-        # first latch transmission gate, open while CLK is low
-        + pair(("XN2", "XP2"), (0.22, 0.30), lo, 3, (("M", "Q_N"), ("M", "Q_N")), ("CLKB", "CLK"))
-        # first latch inverter
-        + pair(("XN3", "XP3"), (0.22, 0.30), lo, 4, (("MB", "VSS"), ("MB", "VDD")), ("M", "M"))
-        # second latch keeper, data half
-        + pair(("XN8", "XP8"), (0.15, 0.15), up, 0, (("S", "N8"), ("S", "P8")), ("Q", "Q"))
-        # second latch keeper, clocked half
-        + pair(("XN9", "XP9"), (0.15, 0.15), up, 1, (("N8", "VSS"), ("P8", "VDD")), ("CLKB", "CLK"))
-        # Q driver
-        + pair(("XN7", "XP7"), (0.30, 0.45), up, 2, (("VSS", "Q"), ("VDD", "Q")), ("S", "S"))
-        # Q_N driver, fed back to the first latch
-        + pair(("XN10", "XP10"), (0.22, 0.30), up, 3, (("VSS", "Q_N"), ("VDD", "Q_N")), ("Q", "Q"))
-        # second latch transmission gate, open while CLK is high
-        + pair(("XN6", "XP6"), (0.22, 0.30), up, 4, (("MB", "S"), ("MB", "S")), ("CLK", "CLKB"))
-    )
-
-    # Split gates keep the NMOS net on a track two or more below the PMOS net
-    gates = [
-        Gate(lo, 0, "both", 1, "CLK"),
-        Gate(lo, 1, "n", 1, "CLK"),
-        Gate(lo, 1, "p", 3, "CLKB"),
-        Gate(lo, 2, "both", 2, "MB"),
-        Gate(lo, 3, "n", 3, "CLKB"),
-        Gate(lo, 3, "p", 5, "CLK"),
-        Gate(lo, 4, "both", 4, "M"),
-        Gate(up, 0, "both", 5, "Q"),
-        Gate(up, 1, "n", 1, "CLKB"),
-        Gate(up, 1, "p", 4, "CLK"),
-        Gate(up, 2, "both", 3, "S"),
-        Gate(up, 3, "both", 5, "Q"),
-        Gate(up, 4, "n", 2, "CLK"),
-        Gate(up, 4, "p", 4, "CLKB"),
-    ]
-
-    tracks = [
-        Track(lo, 1, "CLK", COLUMNS[0], right(1)),
-        Track(lo, 1, "Q_N", right(3), 5.28),
-        Track(lo, 2, "MB", COLUMNS[2], left(4)),
-        Track(lo, 3, "CLKB", right(0), COLUMNS[3]),
-        Track(lo, 4, "M", left(3), COLUMNS[4]),
-        Track(lo, 5, "CLK", right(1), COLUMNS[3]),
-        Track(up, 1, "CLKB", right(0), left(3)),
-        Track(up, 2, "CLK", left(2), COLUMNS[4]),
-        Track(up, 3, "S", left(0), right(4)),
-        Track(up, 4, "CLK", COLUMNS[1], left(2)),
-        Track(up, 4, "CLKB", left(3), COLUMNS[4]),
-        Track(up, 5, "Q", COLUMNS[0], COLUMNS[3]),
-    ]
-
-    verticals = [
-        Vertical(right(0), "CLKB", [(lo, "n"), (lo, "p"), (lo, 3), (up, 1)]),
-        Vertical(right(1), "CLK", [(lo, 1), (lo, 5), (up, 4)]),
-        Vertical(left(3), "M", [(lo, "n"), (lo, "p"), (lo, 4)]),
-        Vertical(right(3), "Q_N", [(lo, "n"), (lo, "p"), (lo, 1), (up, "p"), (up, "n")]),
-        Vertical(left(4), "MB", [(lo, "n"), (lo, "p"), (lo, 2), (up, "p"), (up, "n")]),
-        Vertical(left(0), "S", [(up, "p"), (up, "n"), (up, 3)]),
-        Vertical(left(2), "CLK", [(up, 4), (up, 2)]),
-        Vertical(right(2), "Q", [(up, "p"), (up, "n"), (up, 5)]),
-        Vertical(left(3), "CLKB", [(up, 4), (up, 1)]),
-        Vertical(right(4), "S", [(up, "p"), (up, "n"), (up, 3)]),
-    ]
-
-    straps = [
-        Strap(lo, "n", right(1), left(2), "N4"),
-        Strap(lo, "p", right(1), left(2), "P4"),
-        Strap(lo, "n", right(2), left(3), "M"),
-        Strap(lo, "p", right(2), left(3), "M"),
-        Strap(up, "n", right(0), left(1), "N8"),
-        Strap(up, "p", right(0), left(1), "P8"),
-    ]
-
-    # Pin bars reach two crossings of the 0.48 x 0.42 grid
-    bars = [
-        PinBar("CLK", lo, 1.44, 0.83, 1.27),
-        PinBar("Q_N", lo, 5.28, 0.97, 1.69),
-    ]
-    pins = {"CLK": (1.44, 1.05), "Q_N": (5.28, 1.05), "Q": (1.44, 7.56 - 2.57)}
-
-    directions = {"CLK": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT"}
-    return Plan("DIV2S_X1", 12, COLUMNS, devices, gates, tracks, verticals, straps, pins,
-                directions, bars, ports=["CLK", "Q", "Q_N", "VDD", "VSS"],
+    return Plan("DIV2S_X1", 9, DEVICES, {"CLK": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT"},
+                ports=["CLK", "Q", "Q_N", "VDD", "VSS"], draw=draw_div2s_x1,
                 start={"S": "vdd", "Q": "0", "Q_N": "vdd", "M": "vdd", "MB": "0"},
                 functions={"Q": "IQ", "Q_N": "IQN"}, next_state="IQN")
