@@ -227,3 +227,31 @@ def test_values_missing_and_garbled(tmp_path):
     path.write_text("row,where,value,unit,netlist\ndiv2s_x1_fmax_tt,tt,fast,GHz,layout\n")
     with pytest.raises(ValueError, match="garbled"):
         results.values(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "garbled header None"),
+    ("row,where,value\ndiv2s_x1_fmax_tt,tt,1.8\n", "garbled header"),
+    ("row,where,value,unit,netlist\ndiv2s_x1_fmax_tt,tt,1.8,GHz\n", "garbled record"),
+    ("row,where,value,unit,netlist\ndiv2s_x1_fmax_tt,tt,1.8,GHz,layout,1.9\n", "garbled record"),
+    ("row,where,value,unit,netlist\ndiv2s_x1_fmax_tt,tt,1.8,GHz,layout\ndiv2s_x1_fmax_tt,tt,1.9,GHz,layout\n",
+     "second record of div2s_x1_fmax_tt at tt"),
+])
+def test_values_refuse_malformed_files(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        results.values(path)
+
+
+def test_values_from_another_netlist(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ndiv2s_x1_fmax_tt,tt,1.8,GHz,schematic\n"
+                    "div2s_x1_fmax_ss,ss,1.0,GHz,layout\n")
+    assert results.values(path) == {("div2s_x1_fmax_tt", "tt"): (1.8, "GHz"), ("div2s_x1_fmax_ss", "ss"): (1.0, "GHz")}
+    with pytest.raises(ValueError, match="div2s_x1_fmax_ss at ss is from the layout netlist, not the schematic"):
+        results.values(path, netlist="schematic")
+
+
+def test_corner_names_in_order():
+    assert results.corners(SPECIFICATION) == ["tt", "ss"]

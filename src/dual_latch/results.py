@@ -7,9 +7,11 @@ import tomllib
 from pathlib import Path
 
 RUN = Path("build/signoff/dual-latch")
+SCHEMATIC = Path("build/signoff/schematic")
 LIMITS = Path("signoff/dual-latch.limits.toml")
 CONFIG = Path("signoff/dual-latch.toml")
 STRETCH = re.compile(r"^stretch row (\S+), (met|missed|not measured): (.*)$")
+COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
 def spec_rows(paths=(LIMITS, CONFIG)):
@@ -20,18 +22,41 @@ def spec_rows(paths=(LIMITS, CONFIG)):
     return rows
 
 
-def values(path=RUN / "spec" / "values.csv"):
-    """Rows of the spec table that signoff leaves, as (row, where) -> (value, unit)."""
+def corners(paths=(LIMITS, CONFIG)):
+    """Names of the [[corner]] entries, in order of first mention."""
+    names = []
+    for path in paths:
+        for corner in tomllib.loads(Path(path).read_text()).get("corner", []):
+            if corner["name"] not in names:
+                names.append(corner["name"])
+    return names
+
+
+def values(path=RUN / "spec" / "values.csv", netlist=None):
+    """Rows of the spec table that signoff leaves, as (row, where) -> (value, unit).
+
+    With netlist given, every record must come from that netlist.
+    """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"no {path}: run signoff first")
     table = {}
     with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
+        reader = csv.DictReader(handle)
+        if not set(COLUMNS) <= set(reader.fieldnames or ()):
+            raise ValueError(f"{path}: garbled header {reader.fieldnames}, expected {','.join(COLUMNS)}")
+        for record in reader:
+            if None in record or None in record.values():
+                raise ValueError(f"{path}: garbled record {record}")
+            if (record["row"], record["where"]) in table:
+                raise ValueError(f"{path}: second record of {record['row']} at {record['where']}")
             try:
                 table[(record["row"], record["where"])] = (float(record["value"]), record["unit"])
             except (KeyError, TypeError, ValueError):
                 raise ValueError(f"{path}: garbled record {record}")
+            if netlist and record["netlist"] != netlist:
+                raise ValueError(f"{path}: record {record['row']} at {record['where']} is from the "
+                                 f"{record['netlist']} netlist, not the {netlist}")
     return table
 
 
