@@ -4,15 +4,16 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := DIV2S_X1
 CONFIG := signoff/dual-latch.toml
+SCHEMATIC_OUT := build/signoff/schematic
 
 # Run a step and report its wall time
 define timed
 	@start=$$(date +%s); $(1); status=$$?; echo "make: $@ took $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all install unit cells char crosscheck signoff pending test views clean
+.PHONY: all install unit cells char crosscheck signoff schematic pending test views clean
 
-all: cells char block signoff pending
+all: cells char block signoff schematic pending
 
 install: $(BIN)/dl
 
@@ -36,11 +37,19 @@ crosscheck: char
 signoff: char block
 	$(call timed,PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $(CONFIG))
 
+# Simulate the toggle bench on the hand schematic at both corners. signoff sim
+# exits 1 whenever a row misses on the schematic, as the kit anchor rows do with
+# limits taken from extracted runs, so the step passes when every row has a value.
+schematic: cells
+	$(call timed,PATH="$(CURDIR)/$(BIN):$$PATH" signoff sim $(CONFIG) tog_div2s_x1 --schematic --out $(SCHEMATIC_OUT); \
+	  sim=$$?; if [ $$sim -gt 1 ]; then echo "schematic: signoff sim exited $$sim" >&2; false; \
+	  else $(BIN)/python -m dual_latch.schematic $(SCHEMATIC_OUT) tog_div2s_x1; fi)
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit cells char crosscheck block signoff pending
+test: unit cells char crosscheck block signoff schematic pending
 
 # Copy the built views for commit; CI never runs this
 views:
