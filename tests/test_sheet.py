@@ -42,13 +42,15 @@ def test_missing_liberty_and_cell(library, tmp_path):
 
 
 RUN = CASES / "sheet_run"
+SCHEMATIC = CASES / "sheet_schematic"
 LIBRARIES = Path(__file__).parents[1] / "lib"
 SPECIFICATION = (RUN / "limits.toml", RUN / "config.toml")
 KIT = "sg13g2_dfrbp_1 as a toggle"
 
 
-def datasheet(run=RUN):
-    text = sheet.sheet("DIV2S_X1", lib_dir=LIBRARIES, run=run, specification=SPECIFICATION)
+def datasheet(run=RUN, schematic=SCHEMATIC):
+    text = sheet.sheet("DIV2S_X1", lib_dir=LIBRARIES, run=run, specification=SPECIFICATION,
+                       schematic_run=schematic)
     print(text, end="")
     return text
 
@@ -84,7 +86,7 @@ def test_rows_carry_signoff_verdicts():
         ("div2s_x1_energy_tt", "tt"): "pending (DIV2S_X1 as drawn takes 86.6 fJ at tt and 68.5 fJ at ss per output cycle)",
         ("div2s_x1_energy_ss", "ss"): "pending (DIV2S_X1 as drawn takes 86.6 fJ at tt and 68.5 fJ at ss per output cycle)",
         ("div2s_x1_fmax_stretch", "tt"): "stretch missed",
-        ("div2s_x1_energy_stretch", ""): "not measured",
+        ("div2s_x1_energy_stretch", "tt"): "not measured",
         ("div2s_x1_min_period_tt", "tt"): "met",
     }
 
@@ -125,10 +127,10 @@ def test_verdicts_follow_the_report_not_the_limits(tmp_path):
 def test_kit_flop_beside_the_cell():
     text = datasheet()
     assert table_after(text, "| Cell |") == [
-        ["DIV2S_X1", "tt", "1.822 GHz", "86.59 fJ"],
-        [KIT, "tt", "3.2 GHz", "131.2 fJ"],
-        ["DIV2S_X1", "ss", "1.041 GHz", "68.5 fJ"],
-        [KIT, "ss", "1.95 GHz", "105.7 fJ"],
+        ["DIV2S_X1", "tt", "1.822 GHz", "3.644 GHz", "86.59 fJ", "36.97 fJ"],
+        [KIT, "tt", "3.2 GHz", "3.644 GHz", "131.2 fJ", "117.9 fJ"],
+        ["DIV2S_X1", "ss", "1.041 GHz", "2.173 GHz", "68.5 fJ", "29.45 fJ"],
+        [KIT, "ss", "1.95 GHz", "2.221 GHz", "105.7 fJ", "94.08 fJ"],
     ]
     assert not any(row[0].startswith("kit_") for row in table_after(text, "| Row |"))
 
@@ -139,8 +141,8 @@ def test_kit_flop_not_measured_at_one_corner(tmp_path):
     values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
                               if not line.startswith(("kit_fmax_ss", "kit_energy_ss"))))
     rows = table_after(datasheet(run), "| Cell |")
-    assert rows[1] == [KIT, "tt", "3.2 GHz", "131.2 fJ"]
-    assert rows[3] == [KIT, "ss", "not measured", "not measured"]
+    assert rows[1] == [KIT, "tt", "3.2 GHz", "3.644 GHz", "131.2 fJ", "117.9 fJ"]
+    assert rows[3] == [KIT, "ss", "not measured", "2.221 GHz", "not measured", "94.08 fJ"]
 
 
 def test_no_results_names_the_command(tmp_path):
@@ -255,3 +257,163 @@ def test_values_from_another_netlist(tmp_path):
 
 def test_corner_names_in_order():
     assert results.corners(SPECIFICATION) == ["tt", "ss"]
+
+
+def schematic_column(text):
+    return {(row[0], row[1]): row[3] for row in table_after(text, "| Row |")}
+
+
+def copy_schematic(tmp_path):
+    folder = tmp_path / "schematic"
+    shutil.copytree(SCHEMATIC, folder)
+    return folder
+
+
+def test_schematic_beside_each_toggle_row():
+    text = datasheet()
+    assert schematic_column(text) == {
+        ("div2s_x1_area", "the bounding box of DIV2S_X1"): "",
+        ("div2s_x1_area_stretch", "the bounding box of DIV2S_X1"): "",
+        ("div2s_x1_fmax_tt", "tt"): "3.644 GHz",
+        ("div2s_x1_fmax_ss", "ss"): "2.173 GHz",
+        ("div2s_x1_energy_tt", "tt"): "36.97 fJ",
+        ("div2s_x1_energy_ss", "ss"): "29.45 fJ",
+        ("div2s_x1_fmax_stretch", "tt"): "3.644 GHz",
+        ("div2s_x1_energy_stretch", "tt"): "36.97 fJ",
+        ("div2s_x1_min_period_tt", "tt"): "",
+    }
+    rows = {(row[0], row[1]): row for row in table_after(text, "| Row |")}
+    assert rows[("div2s_x1_fmax_tt", "tt")][2] == "1.822 GHz"
+    assert rows[("div2s_x1_energy_stretch", "tt")][2] == ""
+    assert "make schematic" not in text
+
+
+def test_schematic_leaves_the_verdicts_to_signoff(tmp_path):
+    run = copy_run(tmp_path)
+    report = json.loads((run / "report.json").read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "div2s_x1_fmax_ss":
+            item["status"] = "pass"
+    (run / "report.json").write_text(json.dumps(report))
+
+    # The schematic's 2.17 GHz is under the 2.3 GHz limit and its 36.97 fJ under 60 fJ
+    found = statuses(datasheet(run))
+    assert found[("div2s_x1_fmax_ss", "ss")] == "met"
+    assert found[("div2s_x1_energy_tt", "tt")] == \
+        "pending (DIV2S_X1 as drawn takes 86.6 fJ at tt and 68.5 fJ at ss per output cycle)"
+    assert found[("div2s_x1_energy_stretch", "tt")] == "not measured"
+
+
+def test_schematic_not_measured_at_one_corner(tmp_path):
+    folder = copy_schematic(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if ",ss," not in line))
+    text = datasheet(schematic=folder)
+    assert schematic_column(text)[("div2s_x1_fmax_ss", "ss")] == "not measured"
+    assert schematic_column(text)[("div2s_x1_fmax_tt", "tt")] == "3.644 GHz"
+    rows = table_after(text, "| Cell |")
+    assert rows[2] == ["DIV2S_X1", "ss", "1.041 GHz", "not measured", "68.5 fJ", "not measured"]
+    assert rows[3] == [KIT, "ss", "1.95 GHz", "not measured", "105.7 fJ", "not measured"]
+
+
+def test_schematic_not_run_names_the_command(tmp_path):
+    folder = tmp_path / "none"
+    text = datasheet(schematic=folder)
+    column = schematic_column(text)
+    assert {key: value for key, value in column.items() if value} == {
+        ("div2s_x1_fmax_tt", "tt"): "not run",
+        ("div2s_x1_fmax_ss", "ss"): "not run",
+        ("div2s_x1_energy_tt", "tt"): "not run",
+        ("div2s_x1_energy_ss", "ss"): "not run",
+        ("div2s_x1_fmax_stretch", "tt"): "not run",
+        ("div2s_x1_energy_stretch", ""): "not run",
+    }
+    assert statuses(text)[("div2s_x1_fmax_tt", "tt")].startswith("pending")
+    assert table_after(text, "| Cell |")[0] == ["DIV2S_X1", "tt", "1.822 GHz", "not run", "86.59 fJ", "not run"]
+
+    # Name the command under each table
+    line = f"No schematic results in {folder}: run `make schematic` to make them."
+    lines = text.splitlines()
+    ends = [i for i, text_line in enumerate(lines) if text_line.startswith("|")
+            and (i + 1 == len(lines) or not lines[i + 1].startswith("|"))]
+    assert [lines[end + 2] for end in ends[-2:]] == [line, line]
+
+
+def test_dl_sheet_without_schematic_results(tmp_path, monkeypatch, capsys):
+    run = tmp_path / "build" / "signoff" / "dual-latch"
+    shutil.copytree(RUN, run)
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(RUN / "limits.toml", tmp_path / "signoff" / "dual-latch.limits.toml")
+    shutil.copy(RUN / "config.toml", tmp_path / "signoff" / "dual-latch.toml")
+    (tmp_path / "lib").symlink_to(LIBRARIES)
+    monkeypatch.chdir(tmp_path)
+    assert main(["sheet", "DIV2S_X1"]) == 0
+    out = capsys.readouterr().out
+    print(out, end="")
+    assert "No schematic results in build/signoff/schematic: run `make schematic` to make them." in out
+    assert "| div2s_x1_fmax_tt | tt | 1.822 GHz | not run |" in out
+
+
+def drop_schematic_values(folder):
+    (folder / "spec" / "values.csv").unlink()
+
+
+def garble_schematic_value(folder):
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("36.9665,fJ", "low,fJ"))
+
+
+def empty_schematic_values(folder):
+    (folder / "spec" / "values.csv").write_text("")
+
+
+def short_schematic_record(folder):
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("2.17325,GHz,schematic", "2.17325"))
+
+
+def long_schematic_record(folder):
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("2.17325,GHz,schematic", "2.17325,GHz,schematic,2.2"))
+
+
+def layout_record(folder):
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("2.17325,GHz,schematic", "2.17325,GHz,layout"))
+
+
+def second_record(folder):
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text() + "div2s_x1_fmax_tt,tt,3.5,GHz,schematic\n")
+
+
+@pytest.mark.parametrize("spoil, text", [
+    (drop_schematic_values, "run `make schematic` and let it finish"),
+    (garble_schematic_value, "garbled record"),
+    (empty_schematic_values, "garbled header"),
+    (short_schematic_record, "garbled record"),
+    (long_schematic_record, "garbled record"),
+    (layout_record, "from the layout netlist, not the schematic"),
+    (second_record, "second record of div2s_x1_fmax_tt at tt"),
+])
+def test_bad_schematic_results_fail_with_one_line(tmp_path, monkeypatch, capsys, spoil, text):
+    run = tmp_path / "build" / "signoff" / "dual-latch"
+    folder = tmp_path / "build" / "signoff" / "schematic"
+    shutil.copytree(RUN, run)
+    shutil.copytree(SCHEMATIC, folder)
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(RUN / "limits.toml", tmp_path / "signoff" / "dual-latch.limits.toml")
+    shutil.copy(RUN / "config.toml", tmp_path / "signoff" / "dual-latch.toml")
+    (tmp_path / "lib").symlink_to(LIBRARIES)
+    monkeypatch.chdir(tmp_path)
+    assert main(["sheet", "DIV2S_X1"]) == 0
+    assert "| div2s_x1_fmax_tt | tt | 1.822 GHz | 3.644 GHz |" in capsys.readouterr().out
+
+    spoil(folder)
+    assert main(["sheet", "DIV2S_X1"]) == 1
+    captured = capsys.readouterr()
+    print(captured.err, end="")
+    assert captured.out == ""
+    assert len(captured.err.splitlines()) == 1 and captured.err.startswith("dl sheet: error: ") \
+        and text in captured.err

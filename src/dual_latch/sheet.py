@@ -12,6 +12,8 @@ FUNCTIONS = {
 }
 KIT_CELL = "sg13g2_dfrbp_1 as a toggle"
 NO_RESULTS = "no signoff results in {run}: run `make` or `signoff run signoff/dual-latch.toml` first"
+NOT_RUN = "not run"
+NO_SCHEMATIC = "No schematic results in {folder}: run `make schematic` to make them."
 
 
 class SheetError(Exception):
@@ -38,17 +40,32 @@ def cell_rows(cell, spec_rows):
             and not row["figure"].split(".", 1)[1].startswith("kit_")]
 
 
-def measured_rows(rows, verdicts, measured):
-    """One line for each value of each row, with signoff's verdict on the row."""
+def bench_of(cell):
+    return f"tog_{cell.lower()}"
+
+
+def schematic_figure(schematic, name, where):
+    if schematic is None:
+        return NOT_RUN
+    return figure(schematic, name, where)
+
+
+def measured_rows(rows, verdicts, measured, schematic, bench):
+    """One line for each value of each row, with signoff's verdict on the row and the schematic's value."""
     lines = []
     for row in rows:
         verdict, text = verdicts.get(row["name"], ("not measured", ""))
-        found = [(where, value, unit) for (name, where), (value, unit) in measured.items()
-                 if name == row["name"]]
-        if not found:
-            lines.append([row["name"], "", "", text, verdict])
-        for where, value, unit in found:
-            lines.append([row["name"], where, f"{value:.4g} {unit}".strip(), text, verdict])
+        from_bench = row["figure"].startswith(f"{bench}.")
+
+        # Collect the places measured in either run
+        places = [where for (name, where) in measured if name == row["name"]]
+        if from_bench and schematic:
+            places += [where for (name, where) in schematic if name == row["name"] and where not in places]
+
+        for where in places or [""]:
+            value = figure(measured, row["name"], where) if (row["name"], where) in measured else ""
+            on_schematic = schematic_figure(schematic, row["name"], where) if from_bench else ""
+            lines.append([row["name"], where, value, on_schematic, text, verdict])
     return lines
 
 
@@ -59,13 +76,15 @@ def figure(measured, row, corner):
     return f"{value:.4g} {unit}".strip()
 
 
-def kit_rows(cell, measured):
-    """The cell's rate and energy beside the kit flop's, from the same run's values."""
+def kit_rows(cell, measured, schematic):
+    """The cell's rate and energy beside the kit flop's, from the same run's values and the schematic's."""
     rows = []
     for corner in ("tt", "ss"):
         for name, prefix in ((cell, cell.lower()), (KIT_CELL, "kit")):
-            rows.append([name, corner, figure(measured, f"{prefix}_fmax_{corner}", corner),
-                         figure(measured, f"{prefix}_energy_{corner}", corner)])
+            rate, energy = f"{prefix}_fmax_{corner}", f"{prefix}_energy_{corner}"
+            rows.append([name, corner,
+                         figure(measured, rate, corner), schematic_figure(schematic, rate, corner),
+                         figure(measured, energy, corner), schematic_figure(schematic, energy, corner)])
     return rows
 
 
@@ -88,7 +107,26 @@ def run_results(run):
     return verdicts, measured
 
 
-def sheet(cell, lib_dir="lib", run=results.RUN, specification=(results.LIMITS, results.CONFIG)):
+def schematic_results(folder):
+    """Values of the schematic run, or None where it has not run."""
+    folder = Path(folder)
+    if not folder.exists():
+        return None
+
+    # A folder without values holds a schematic run that is still going or was stopped
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        raise SheetError(f"no {path}: run `make schematic` and let it finish")
+    try:
+        return results.values(path, netlist="schematic")
+    except OSError as error:
+        raise SheetError(f"unreadable {path}: {error.strerror}")
+    except ValueError as error:
+        raise SheetError(str(error))
+
+
+def sheet(cell, lib_dir="lib", run=results.RUN, specification=(results.LIMITS, results.CONFIG),
+          schematic_run=results.SCHEMATIC):
     plan = plan_for(cell)
     lines = [f"# {cell}", "", FUNCTIONS.get(cell, ""), ""]
 
@@ -118,12 +156,21 @@ def sheet(cell, lib_dir="lib", run=results.RUN, specification=(results.LIMITS, r
 
     lines += ["## Measured in the last signoff run", ""]
     verdicts, measured = run_results(run)
+    schematic = schematic_results(schematic_run)
     try:
         spec_rows = results.spec_rows(specification)
     except (OSError, ValueError) as error:
         raise SheetError(f"unreadable specification: {error}")
-    lines += table(["Row", "Where", "Value", "signoff's finding", "Status"],
-                   measured_rows(cell_rows(cell, spec_rows), verdicts, measured))
+    bench = bench_of(cell)
+    lines += ["Values come from the last full signoff run on the layout. The schematic columns give "
+              f"the rows of {bench} simulated on the schematics instead (`signoff sim --schematic`, "
+              f"results in {schematic_run}). The status is signoff's verdict on the layout's value.", ""]
+    not_run = [] if schematic is not None else ["", NO_SCHEMATIC.format(folder=schematic_run)]
+    lines += table(["Row", "Where", "Value", "Schematic", "signoff's finding", "Status"],
+                   measured_rows(cell_rows(cell, spec_rows), verdicts, measured, schematic, bench))
+    lines += not_run
     lines += ["", "The kit's own divider in the same run, under the same drive and load:", ""]
-    lines += table(["Cell", "Corner", "fmax", "Energy per output cycle"], kit_rows(cell, measured))
+    lines += table(["Cell", "Corner", "fmax", "fmax, schematic", "Energy per output cycle", "Energy, schematic"],
+                   kit_rows(cell, measured, schematic))
+    lines += not_run
     return "\n".join(lines) + "\n"
