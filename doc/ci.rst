@@ -5,9 +5,11 @@ CI runs ``bash .ci/run`` on a fresh clone. It checks that Magic, Netgen, KLayout
 ngspice and signoff are on ``PATH`` and that ``PDK_ROOT`` is set, then runs
 ``make test``. That target makes the virtual environment, runs the unit tests,
 generates every cell, characterises them, runs the energy cross-check, places and
-routes the block and runs ``signoff run signoff/dual-latch.toml`` whole. CI fails
-when any of these fails, and passes on SIGNOFF OPEN only while every failing item
-is in signoff/pending.
+routes the block, runs ``signoff run signoff/dual-latch.toml`` whole and runs the
+toggle bench on the schematics (``make schematic``). CI fails when any of these
+fails, and passes on SIGNOFF OPEN only while every failing item is in
+signoff/pending. The step times below were recorded before ``make schematic`` was
+added to ``make test``.
 
 .. list-table:: Whole CI runs on a fresh clone with an empty HOME
    :header-rows: 1

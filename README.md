@@ -46,9 +46,10 @@ separate inverter makes Q_N, which feeds the first latch. The cell is 12 sites w
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: sets up `.venv`, generates and characterises every cell into build/ and runs `signoff run signoff/dual-latch.toml`, then prints signoff/pending |
-| `make test` | the tests: unit tests, every cell generated from source, `dl char`, the cross-check of the figures that signoff does not simulate, `make block`, `signoff run` whole, and the pending list |
+| `make` | the main job: sets up `.venv`, generates and characterises every cell into build/, runs `signoff run signoff/dual-latch.toml` and `make schematic`, then prints signoff/pending |
+| `make test` | the tests: unit tests, every cell generated from source, `dl char`, the cross-check of the figures that signoff does not simulate, `make block`, `signoff run` whole, `make schematic`, and the pending list |
 | `make block` | places and routes the test block fbdiv with OpenROAD-flow-scripts and writes build/block/6_final.odb and 6_final.gds (doc/block.rst). It runs the flow's steps one by one with their output in build/block/flow.log, and prints one line a step with its time (`block: route took N s`). A failing step is named with the log, and the target fails |
+| `make schematic` | runs `signoff sim signoff/dual-latch.toml tog_div2s_x1 --schematic --out build/signoff/schematic`, which simulates the toggle bench on the hand schematic cells/DIV2S_X1.spice and the kit's netlists at tt and ss, about 5 minutes with the two corners side by side. signoff sim exits 1 when a row misses on the schematic, so the target passes when build/signoff/schematic/spec/values.csv holds a value for each row of the bench at each of its corners, and fails otherwise. `dl sheet` reads these values |
 
 CI runs `bash .ci/run`, which checks that the tools are there and calls `make test`.
 `make views` copies the built LEF, Liberty and Verilog to lef/, lib/ and cells/ for
@@ -61,7 +62,7 @@ CI has just built.
 |---|---|
 | `dl gen CELL... --out build/` | draws the devices with the kit's Magic generators, places and wires them with klayout.db, and writes build/gds/CELL.gds (flat, one top cell), build/lef/CELL.lef and build/lef/dual_latch.lef (the site). An unknown cell, a cell that is not built yet, a missing Magic or kit, or a Magic run that fails stops it with one error line and no GDS or LEF. An `--out` folder that cannot be written stops it with one error line before Magic runs, and nothing is written |
 | `dl char [--corner typ] [--corner slow]` | runs `signoff extract`, then one ngspice process per corner on the extracted netlists, and writes build/lib/dual_latch_typ_1p20V_25C.lib, build/lib/dual_latch_slow_1p08V_125C.lib and build/verilog/CELL.v. It has no option for another build folder, because `signoff extract` always writes build/extracted. doc/characterisation.rst says how each figure is measured |
-| `dl sheet CELL` | prints the datasheet: function, ports, the Liberty's headline figures at both corners, and the cell's specification rows from the last full `signoff run`. Each row's values come from build/signoff/dual-latch/spec/values.csv and its status from signoff's report.json as signoff gives it (met, missed, pending with the reason, stretch met or missed, not measured). A second table puts the cell's rate and energy at tt and ss beside those of the kit flop, from rows kit_fmax_tt, kit_fmax_ss, kit_energy_tt and kit_energy_ss of the same values.csv. A cell that is not built yet is named as such. Missing results stop it with one error line that names the command which makes them, and a garbled report or values file stops it with one error line |
+| `dl sheet CELL` | prints the datasheet: function, ports, the Liberty's headline figures at both corners, and the cell's specification rows from the last full `signoff run`. Each row's values come from build/signoff/dual-latch/spec/values.csv and its status from signoff's report.json as signoff gives it (met, missed, pending with the reason, stretch met or missed, not measured). A second table puts the cell's rate and energy at tt and ss beside those of the kit flop, from rows kit_fmax_tt, kit_fmax_ss, kit_energy_tt and kit_energy_ss of the same values.csv. In both tables each figure of the toggle bench (a row whose figure starts with tog_ and the cell's name) has the schematic's value beside it, from build/signoff/schematic/spec/values.csv of `make schematic`, with no verdict. Without that folder the schematic column says not run and a line under each table names `make schematic`. A cell that is not built yet is named as such. Missing results stop it with one error line that names the command which makes them, and a garbled report or values file, the schematic's included, stops it with one error line |
 | `dl check CELL... --drc --lvs` | runs `signoff run signoff/dual-latch.toml --only drc,lvs --out build/signoff/check` and prints the named cells' items from build/signoff/check/report.json. The full run's results in build/signoff/dual-latch are left as they were. An unknown cell or one that is not built yet is refused before signoff runs. A missing or unreadable report, a cell with no item or a failing item gives a non-zero exit. `--report FILE` reads a report without running signoff |
 
 `--kit` names the kit under `$PDK_ROOT` for `dl gen` (default `ihp-sg13g2`).
