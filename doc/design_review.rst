@@ -97,8 +97,9 @@ names the step of the plan that brings the cover, and signoff/pending lists it.
      - Area limits left too little room for unshared diffusion.
      - medium
      - Binding limits from a device-pitch estimate, stretch rows for the smaller areas.
-     - Row div2s_x1_area passes in every ``signoff run``. DIV2S_X1 is 43.5 um2 by its
-       boundary with unshared diffusion.
+     - Row div2s_x1_area passes in every ``signoff run``. DIV2S_X1 was 43.5 um2 by its
+       boundary with unshared diffusion, and is 32.7 um2 in the compact drawing, which
+       also meets the stretch row (36.3 um2).
    * - 13
      - Work items far over three hours, and faults due before the Liberty they need.
      - medium
@@ -146,8 +147,9 @@ Findings of later work
        52.6 um2 for sg13g2_dfrbp_1 is its placement area.
      - low
      - None needed yet, the binding row passes either way. The cell's placement area
-       (43.5 um2) is reported beside signoff's figure.
-     - README results.
+       (43.5 um2) was reported beside signoff's figure.
+     - README results. For the compact drawing signoff gives 32.7 um2, the placement
+       area of 9 sites.
 
    * - 17
      - DIV2S_X1 as drawn misses its rate and energy rows. The toggle bench reads
@@ -156,7 +158,9 @@ Findings of later work
        signal nets and 3.7 fF on CLK alone, outweighs the gates of devices 0.15 to
        0.45 um wide, and the loop passes through Q, which carries the next stage.
      - high
-     - None found yet. Width sweeps of the drawn topology reached about 4.2 GHz at tt
+     - The compact drawing (attempt 2 in doc/cells.rst) cut the wiring to 7.9 fF and
+       reached 3.20 GHz and 62.8 fJ at tt, 1.83 GHz and 50.9 fJ at ss, still short of
+       all four rows. Width sweeps of the drawn topology reached about 4.2 GHz at tt
        before wiring. Five topologies (transmission-gate, clocked-inverter and mixed
        latches, 24 devices, Q and Q_N off the loop) with 1.5 to 2 fF of wiring per net
        reached 2.3 to 4.0 GHz at tt for 56 to 101 fJ. None met both rows. The rows
@@ -176,6 +180,29 @@ Findings of later work
        rows read tog_div2s_x1.kit_* figures. tog_kit, benches/kit_rows.py, its tests
        and the 'tool:' rows are removed.
      - The rows kit_* and the goals div2s_x1_* of every ``signoff run``.
+   * - 22
+     - In the compact drawing the clocked half of each keeper sits next to the
+       storage node. With CLK high, the first keeper's clocked NMOS passes M's high
+       level to the mid-node N4 as a source follower, and N4 keeps charging through
+       the device's subthreshold current long after the edge. The supply draws
+       about 5 nW 3 ns after the edge, falling as 1/t, against 114 pW in the DC
+       state. dl char read leakage from the supply current 3 ns after each clock
+       edge, so Liberty gave up to 5.2 nW and signoff's arcs check failed four
+       states.
+     - high
+     - dl char takes each leakage state from a DC operating point, with the state's
+       nets as nodesets, and refuses a state whose outputs do not sit at their rails.
+     - The arcs check of every ``signoff run`` (leakage of all four states at both
+       corners) and tests/test_char_leakage.py.
+   * - 23
+     - The wiring row of the Drawing section was written as a specification row on
+       DIV2S_X1.wiring_fF, and signoff refused it ("there is no [[bench]] named
+       DIV2S_X1"). A specification row binds only bench figures and a cell's area,
+       width and height.
+     - low
+     - The bound is a goal on DIV2S_X1.wiring_fF in signoff/dual-latch.toml, at most
+       8 fF against the compact estimate of 6.5 fF.
+     - The goals check of every ``signoff run`` (7.88 fF for DIV2S_X1).
 
 Second review of the plan
 -------------------------
@@ -266,8 +293,8 @@ compact-layout parasitics. Each is kept here with its cover.
      - high
      - No limit is eased. Every attempt at those rows is recorded, and DIV2T_X1 is
        built in the same step as DIV2SR_X1.
-     - The attempt records in doc/cells.rst (the first drawing of DIV2S_X1 is
-       recorded), and the rows div2s_x1_fmax_* open in signoff/pending.
+     - The attempt records in doc/cells.rst (the first and the compact drawing of
+       DIV2S_X1 are recorded), and the rows div2s_x1_fmax_* open in signoff/pending.
    * - L4
      - The rule for rows out of reach could be used on records that do not count,
        such as a schematic study.
@@ -350,6 +377,7 @@ compact-layout parasitics. Each is kept here with its cover.
 
 The same review noted that Magic's default gate contacts at both ends of a device
 come 0.02 um apart in the gap between the NMOS and PMOS bands, so the compact
-drawing turns one of them off (step 5, pending row plan:drawing:compact). It also
+drawing turns one of them off. The compact generator draws no device contacts of
+Magic's and places its own gate contacts in the routing channels (step 5). It also
 noted that cutting the keep-alive source at ss drops the swing to about 237 mV, so
 the swing row catches that fault besides the step row (step 10).

@@ -21,7 +21,6 @@ RAMP_PER_SLEW = 1 / 0.6
 START_NS = 0.2
 SETTLE_NS = 1.0
 SETTLE_NS_PER_PF = 80.0
-LEAKAGE_HOLD_NS = 3.0
 WAVES = ["v(clk)", "v(q)", "v(q_n)", "i(vvdd)", "i(vclk)"]
 
 
@@ -72,15 +71,20 @@ def model_lines(corner):
             f".lib {models / 'cornerRES.lib'} res_{corner.res}"]
 
 
-def initial_conditions(plan, vdd):
+def node_values(plan, nodes, vdd):
+    """Ports by name and inner nets inside the cell, at 0 or vdd."""
     values = []
-    for net, level in plan.start.items():
+    for net, level in nodes.items():
         node = f"v({net.lower()})" if net in plan.directions else f"v(xdut.{net.lower()})"
         values.append(f"{node}={vdd if level == 'vdd' else 0}")
-    return ".ic " + " ".join(values)
+    return " ".join(values)
 
 
-def bench(plan, netlist, corner, source, header=None):
+def initial_conditions(plan, vdd):
+    return ".ic " + node_values(plan, plan.start, vdd)
+
+
+def bench(plan, netlist, corner, source, header=None, start=None):
     """A testbench of one cell; header replaces the models, temperature and vdd when given."""
     ports = " ".join(port.lower() for port in plan.ports)
     if header is None:
@@ -93,7 +97,7 @@ def bench(plan, netlist, corner, source, header=None):
               "vvdd vdd 0 {vdd}", "vvss vss 0 0", source,
               "vclk clks clk 0", f"xdut {ports} {plan.name}"]
     lines += [f"cload_{pin.lower()} {pin.lower()} 0 {{load}}" for pin in plan.outputs]
-    lines += [initial_conditions(plan, corner.vdd),
+    lines += [start or initial_conditions(plan, corner.vdd),
               ".option method=gear reltol=1e-4 abstol=1e-15", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -124,11 +128,6 @@ class Point:
 def table_point(slew, load):
     hold = SETTLE_NS + slew * RAMP_PER_SLEW + SETTLE_NS_PER_PF * load
     return Point(slew, load, hold, hold, START_NS + 3 * hold)
-
-
-def leakage_point():
-    return Point(SLEWS_NS[0], LOADS_PF[0], LEAKAGE_HOLD_NS, LEAKAGE_HOLD_NS,
-                 4 * LEAKAGE_HOLD_NS, LEAKAGE_HOLD_NS)
 
 
 def step_for(slew):
@@ -196,6 +195,19 @@ def period_search(slew, vdd):
     return search_lines("min_period", slew, f"{max(0.08, 2.2 * ramp)}e-9", "2e-9", setup, check)
 
 
+def leakage_lines(plan, vdd):
+    """One operating point a state, with the supply's power and the outputs' levels."""
+    lines = []
+    for k in range(len(plan.leakage_states)):
+        lines += [f"source bench_{plan.name}_leakage_{k}.cir", "op",
+                  f"let power = -vvdd#branch*{vdd}",
+                  f"echo DLCHAR {plan.name} leakage {k} $&power"]
+        for pin in plan.outputs:
+            lines += [f"let level = v({pin.lower()})", f"echo DLCHAR {plan.name} level_{pin} {k} $&level"]
+        lines.append("destroy all")
+    return lines
+
+
 def control_script(cells, corner):
     lines = [f"* dl char {corner.name}", ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames"]
@@ -205,13 +217,13 @@ def control_script(cells, corner):
         for i, slew in enumerate(SLEWS_NS):
             for j, load in enumerate(LOADS_PF):
                 lines += run_lines(table_point(slew, load), f"{name}_table_{i}_{j}.txt")
-        lines += run_lines(leakage_point(), f"{name}_leakage.txt")
         for slew in SLEWS_NS:
             lines += width_search("mpw_high", slew, corner.vdd)
             lines += width_search("mpw_low", slew, corner.vdd)
         lines += [f"source bench_{name}_period.cir"]
         for slew in SLEWS_NS[:PERIOD_SLEWS]:
             lines += period_search(slew, corner.vdd)
+        lines += leakage_lines(plan, corner.vdd)
         lines.append(f"echo DLCHAR {name} done")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -236,6 +248,10 @@ def write_run(cells, corner, run_dir, extracted):
         netlist = (extracted / f"{plan.name}.spice").resolve()
         (run_dir / f"bench_{plan.name}_edges.cir").write_text(bench(plan, netlist, corner, EDGES))
         (run_dir / f"bench_{plan.name}_period.cir").write_text(bench(plan, netlist, corner, PULSES))
+        for k, (when, nodes) in enumerate(plan.leakage_states.items()):
+            level = 0 if when.split("&")[0].startswith("!") else corner.vdd
+            (run_dir / f"bench_{plan.name}_leakage_{k}.cir").write_text(
+                bench(plan, netlist, corner, f"bclk clks 0 v={level}", start=".nodeset " + node_values(plan, nodes, corner.vdd)))
     (run_dir / "run.sp").write_text(control_script(cells, corner))
 
 
@@ -325,24 +341,27 @@ def table_figures(waves, point, vdd, leakage_w):
     return figures
 
 
-def leakage_figures(waves, vdd):
-    t = waves["time"]
-    supply = -waves["i(vvdd)"] * vdd
-    rise1, fall, rise2 = (edge * 1e-9 for edge in leakage_point().edges())
-    states = {"!CLK&!Q&Q_N": rise1, "CLK&Q&!Q_N": fall, "!CLK&Q&!Q_N": rise2,
-              "CLK&!Q&Q_N": leakage_point().stop * 1e-9}
-
-    # Average over the last half nanosecond of each state, clear of the next edge
-    return [{"when": when, "value": measure.integral(t, supply, end - 0.51e-9, end - 0.01e-9) / 0.5e-9 * 1e12}
-            for when, end in states.items()]
+def leakage_figures(plan, results, vdd):
+    """Each state's supply power in pW, after checking that its operating point holds the state."""
+    states = []
+    for k, when in enumerate(plan.leakage_states):
+        levels = dict((term.lstrip("!"), not term.startswith("!")) for term in when.split("&"))
+        for pin in plan.outputs:
+            level = number(results, (plan.name, f"level_{pin}", str(k)))
+            if pin in levels and (level > 0.9 * vdd) != levels[pin] or 0.1 * vdd < level < 0.9 * vdd:
+                raise CharError(f"{plan.name} leakage in {when}: the operating point has {pin} at {level:.3f} V")
+        power = number(results, (plan.name, "leakage", str(k))) * 1e12
+        if power <= 0:
+            raise CharError(f"{plan.name} leakage in {when}: the supply gives {power:.3g} pW")
+        states.append({"when": when, "value": power})
+    if not states:
+        raise CharError(f"{plan.name} has no leakage states")
+    return states
 
 
 def cell_data(plan, run_dir, results, corner):
     vdd = corner.vdd
-    try:
-        leakage = leakage_figures(measure.read_wrdata(run_dir / f"{plan.name}_leakage.txt", WAVES), vdd)
-    except measure.MeasureError as error:
-        raise CharError(f"{plan.name} leakage: {error}")
+    leakage = leakage_figures(plan, results, vdd)
     leakage_w = sum(state["value"] for state in leakage) / len(leakage) * 1e-12
 
     tables = {}

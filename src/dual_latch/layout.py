@@ -61,6 +61,7 @@ class Plan:
     start: dict = field(default_factory=dict)
     functions: dict = field(default_factory=dict)
     next_state: str = ""
+    leakage_states: dict = field(default_factory=dict)
 
     @property
     def width(self):

@@ -191,8 +191,18 @@ def draw_div2s_x1(cell):
     cell.metal2(column(10), lower(N_LAND_Y), upper(P_LAND_Y))
 
 
+# Leakage states in Liberty's terms, with the nets each holds. The first term is CLK.
+LEAKAGE_STATES = {
+    "!CLK&!Q&Q_N": {"M": "vdd", "MB": "0", "S": "vdd", "Q": "0", "Q_N": "vdd"},
+    "CLK&Q&!Q_N": {"M": "vdd", "MB": "0", "S": "0", "Q": "vdd", "Q_N": "0"},
+    "!CLK&Q&!Q_N": {"M": "0", "MB": "vdd", "S": "0", "Q": "vdd", "Q_N": "0"},
+    "CLK&!Q&Q_N": {"M": "0", "MB": "vdd", "S": "vdd", "Q": "0", "Q_N": "vdd"},
+}
+
+
 def div2s_x1_plan():
     return Plan("DIV2S_X1", 9, DEVICES, {"CLK": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT"},
                 ports=["CLK", "Q", "Q_N", "VDD", "VSS"], draw=draw_div2s_x1,
                 start={"S": "vdd", "Q": "0", "Q_N": "vdd", "M": "vdd", "MB": "0"},
-                functions={"Q": "IQ", "Q_N": "IQN"}, next_state="IQN")
+                functions={"Q": "IQ", "Q_N": "IQN"}, next_state="IQN",
+                leakage_states=LEAKAGE_STATES)

@@ -24,8 +24,10 @@ the plan that is not built yet.
 In DIV2S_X1 the first latch is transparent while CLK is low and the second while CLK
 is high. Each latch is a transmission gate into an inverter, held by a clocked
 inverter while its gate is shut. Q is the second latch's inverter output, and a
-separate inverter makes Q_N, which feeds the first latch. The cell is 12 sites wide
-(5.76 um by 7.56 um) and has 20 transistors. The schematic is cells/DIV2S_X1.spice.
+separate inverter makes Q_N, which feeds the first latch. The cell is 9 sites wide
+(4.32 um by 7.56 um) and has 20 transistors, drawn with shared diffusion, every
+transistor against the well edge, each latch in one row and Metal2 only across the
+rows (doc/cells.rst). The schematic is cells/DIV2S_X1.spice.
 
 ## What you need
 
