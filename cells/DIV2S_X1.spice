@@ -3,12 +3,12 @@
 .subckt DIV2S_X1 CLK Q Q_N VDD VSS
 * clock inverter
 XN1 CLKB CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XP1 CLKB CLK VDD VDD sg13_lv_pmos w=0.22u l=0.13u ng=1 m=1
+XP1 CLKB CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 * first latch, transparent while CLK is low
 XN2 M CLKB Q_N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XP2 M CLK Q_N VDD sg13_lv_pmos w=0.21u l=0.13u ng=1 m=1
-XN3 MB M VSS VSS sg13_lv_nmos w=0.33u l=0.13u ng=1 m=1
-XP3 MB M VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+XP2 M CLK Q_N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XN3 MB M VSS VSS sg13_lv_nmos w=0.22u l=0.13u ng=1 m=1
+XP3 MB M VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 * first latch keeper, clocked half beside M
 XN5 M CLK N4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XN4 N4 MB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
@@ -16,15 +16,15 @@ XP5 M CLKB P4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XP4 P4 MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 * second latch, transparent while CLK is high
 XN6 S CLK MB VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XP6 S CLKB MB VDD sg13_lv_pmos w=0.21u l=0.13u ng=1 m=1
-XN7 Q S VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
-XP7 Q S VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XP6 S CLKB MB VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XN7 Q S VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+XP7 Q S VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 * second latch keeper, clocked half beside S
 XN9 S CLKB N8 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XN8 N8 Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XP9 S CLK P8 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XP8 P8 Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 * inverted output, fed back to the first latch
-XN10 Q_N Q VSS VSS sg13_lv_nmos w=0.34u l=0.13u ng=1 m=1
-XP10 Q_N Q VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+XN10 Q_N Q VSS VSS sg13_lv_nmos w=0.22u l=0.13u ng=1 m=1
+XP10 Q_N Q VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 .ends

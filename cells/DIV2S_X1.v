@@ -18,8 +18,8 @@ module DIV2S_X1 (Q, Q_N, CLK);
 
 	// Timing
 	specify
-		(posedge CLK => (Q : Q_N)) = (0.2011, 0.2701);
-		(posedge CLK => (Q_N : Q)) = (0.4420, 0.3653);
+		(posedge CLK => (Q : Q_N)) = (0.2183, 0.2778);
+		(posedge CLK => (Q_N : Q)) = (0.5071, 0.4262);
 	endspecify
 
 endmodule

@@ -164,24 +164,24 @@ it names the cell and ``make block`` fails.
      - Kit rows
      - Rails bottom, middle, top
    * - ``u_stage0``
-     - (24.48, 52.92)
-     - R0
-     - 8 and 9
-     - VSS, VDD, VSS
-   * - ``u_stage1``
-     - (23.52, 60.48)
+     - (32.64, 60.48)
      - MX
      - 10 and 11
      - VSS, VDD, VSS
-   * - ``u_stage2``
-     - (19.68, 68.04)
+   * - ``u_stage1``
+     - (30.24, 68.04)
      - R0
      - 12 and 13
      - VSS, VDD, VSS
+   * - ``u_stage2``
+     - (28.32, 60.48)
+     - MX
+     - 10 and 11
+     - VSS, VDD, VSS
    * - ``u_stage3``
-     - (25.44, 68.04)
-     - R0
-     - 12 and 13
+     - (24.00, 60.48)
+     - MX
+     - 10 and 11
      - VSS, VDD, VSS
 
 Timing
@@ -201,8 +201,8 @@ corner, and the constraints therefore use 2.5 ns.
 After the flow, ``block/min_period.tcl`` times the routed block at the slow corner
 with OpenSTA's ``report_check_types -min_period`` and fails if a clock pin runs
 faster than the ``min_period`` of its Liberty. In the run below ``u_stage0/CLK``
-had 2.5 ns against 0.84 ns, a slack of 1.66 ns. ``make block`` then runs the same
-check with ``tests/cases/fbdiv_fast.sdc``, whose 0.5 ns clock is too fast, and
+had 2.5 ns against 0.55 ns, a slack of 1.95 ns. ``make block`` then runs the same
+check with ``tests/cases/fbdiv_fast.sdc``, whose 0.54 ns clock is too fast, and
 fails unless the check refuses it.
 
 With two corners, OpenSTA takes the ripple of the divided clocks from the slow
@@ -212,10 +212,11 @@ corner too.
 Results
 -------
 
-The figures come from one run of the ``block`` target pinned to two cores
-(``taskset -c 0,1``, so ``nproc`` gave 2), with the files in ``block/`` as this
-guide describes them and ``build/gds/DIV2S_X1.gds`` of SHA-1 ``4efe43fc``. The
-reports are under ``build/block/flow/reports/ihp-sg13g2/fbdiv/base``.
+The figures come from one run of the ``block`` target pinned to four cores
+(``taskset -c 0-3``, so ``nproc`` gave 4), on the tree of the commit that redrew
+DIV2S_X1 for attempt 3 of doc/cells.rst, while other simulations ran on the other
+cores. The reports are under ``build/block/flow/reports/ihp-sg13g2/fbdiv/base`` and
+the figures in ``build/block/flow/logs/ihp-sg13g2/fbdiv/base/6_report.json``.
 
 .. list-table:: Results
    :header-rows: 1
@@ -225,16 +226,17 @@ reports are under ``build/block/flow/reports/ihp-sg13g2/fbdiv/base``.
    * - Instances without filler
      - 15
    * - Cell area
-     - 337 um2, of which the four DIV2S_X1 take 174 um2
+     - 294 um2, of which the four DIV2S_X1 take 131 um2
    * - Core area
      - 6786 um2
    * - Utilisation
-     - 5%
+     - 4%
    * - Worst setup slack, both corners
-     - 0.47 ns, on ``u_retime/D``
+     - 0.94 ns
    * - Worst hold slack, both corners
-     - 0.28 ns, on the gating check of ``u_gate``
+     - 0.29 ns
    * - Violations after detailed routing
      - 0
    * - Wall time of the ``block`` target
-     - 1 min 23 s
+     - about 2 min (synth 8 s, floorplan 14 s, place 22 s, cts 19 s, route 28 s,
+       finish 25 s, then the checks)

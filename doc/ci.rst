@@ -8,8 +8,7 @@ generates every cell, characterises them, runs the energy cross-check, places an
 routes the block, runs ``signoff run signoff/dual-latch.toml`` whole and runs the
 toggle bench on the schematics (``make schematic``). CI fails when any of these
 fails, and passes on SIGNOFF OPEN only while every failing item is in
-signoff/pending. The step times below were recorded before ``make schematic`` was
-added to ``make test``.
+signoff/pending.
 
 .. list-table:: Whole CI runs on a fresh clone with an empty HOME
    :header-rows: 1
@@ -18,34 +17,39 @@ added to ``make test``.
      - Wall time
      - Commit
    * - this machine under ``taskset -c 0,1`` (2 cores)
+     - 13 min 0 s
+     - 4cf3034
+   * - this machine under ``taskset -c 0,1`` (2 cores)
      - 19 min 44 s
      - 109f6ef
    * - this machine, 8 cores
      - 13 min 31 s
      - ede1bc3
 
-Other simulations ran on the machine during both runs, and those of the 2-core run
-were not all kept off its two cores, so both times are upper bounds. ``make test``
-prints the time of each step as it ends. In the 2-core run they were:
+Other simulations ran on the machine during all three runs and were not all kept
+off the pinned cores, so the times are upper bounds. ``make test`` prints the time
+of each step as it ends. In the 2-core run of 4cf3034 they were:
 
-.. list-table:: Steps on 2 cores, commit 109f6ef
+.. list-table:: Steps on 2 cores, commit 4cf3034
    :header-rows: 1
 
    * - Step
      - Time
    * - unit tests, with the toggle deck run on stand-in cells
-     - 32 s
+     - 24 s
    * - ``dl gen``
      - 2 s
    * - ``dl char``, both corners side by side
-     - 236 s
+     - 136 s
    * - energy cross-check, two points at each corner
-     - 66 s
-   * - ``make block`` (synth 14 s, floorplan 22 s, place 30 s, cts 21 s, route 49 s,
-       finish 36 s, then the row and min_period checks)
-     - about 180 s
+     - 42 s
+   * - ``make block`` (synth 8 s, floorplan 11 s, place 14 s, cts 12 s, route 21 s,
+       finish 20 s, then the row and min_period checks)
+     - about 100 s
    * - ``signoff run``, with the toggle and period benches at both corners
-     - 639 s
+     - 276 s
+   * - ``make schematic``, the toggle bench on the schematics at both corners
+     - 187 s
 
 The toggle bench tog_div2s_x1 measures DIV2S_X1 and the kit flop in one ngspice
 run a corner, so each of its transient runs simulates all three setups. It is the

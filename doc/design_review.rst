@@ -160,13 +160,14 @@ Findings of later work
      - high
      - The compact drawing (attempt 2 in doc/cells.rst) cut the wiring to 7.9 fF and
        reached 3.20 GHz and 62.8 fJ at tt, 1.83 GHz and 50.9 fJ at ss, still short of
-       all four rows. Width sweeps of the drawn topology reached about 4.2 GHz at tt
+       all four rows. Attempt 3, with a lighter clock load, meets the energy rows
+       (58.7 fJ at tt, 47.8 fJ at ss) at 3.06 GHz and 1.75 GHz. Width sweeps of the drawn topology reached about 4.2 GHz at tt
        before wiring. Five topologies (transmission-gate, clocked-inverter and mixed
        latches, 24 devices, Q and Q_N off the loop) with 1.5 to 2 fF of wiring per net
        reached 2.3 to 4.0 GHz at tt for 56 to 101 fJ. None met both rows. The rows
        need a layout with much less wiring per net, or a latch with less clock load.
-     - The rows div2s_x1_fmax_* and div2s_x1_energy_* of every ``signoff run``, open
-       in signoff/pending with the figures.
+     - The rows div2s_x1_fmax_* and div2s_x1_energy_* of every ``signoff run``. The
+       rate rows are open in signoff/pending with the figures.
    * - 21
      - The kit flop had a bench of its own, tog_kit, and signoff refused every row
        on it ("bench tog_kit holds only kit cells, and a binding row is about one of
@@ -202,7 +203,21 @@ Findings of later work
      - low
      - The bound is a goal on DIV2S_X1.wiring_fF in signoff/dual-latch.toml, at most
        8 fF against the compact estimate of 6.5 fF.
-     - The goals check of every ``signoff run`` (7.88 fF for DIV2S_X1).
+     - The goals check of every ``signoff run`` (7.79 fF for DIV2S_X1).
+   * - 24
+     - The energy of the compact DIV2S_X1 (attempt 2) was read on its extracted netlist by
+       zeroing one wiring capacitance at a time in a 1 GHz run of the bench's
+       DIV2S_X1 setup. The 0.98 fF between CLK and CLKB cost 15 fJ per output cycle,
+       about 15 fJ per fF, against about 4 fJ per fF for CLK's capacitance to the
+       supplies. Each of the four clocked columns has an NMOS gate on each clock in
+       the outer channel of its row, so the two clocks run side by side in both rows.
+     - medium
+     - The clock inverter and the transmission gates are at the least width, CLK
+       steps away from CLKB in the lower row, and the lower CLK stub stops at its
+       line (attempt 3). Clock lines up to 1.4 um apart on Metal2 lowered the
+       coupling by 0.07 fF at most, and no drawing without it was found.
+     - The rows div2s_x1_energy_* of every ``signoff run``. The rest of the coupling
+       stays in the drawing, as doc/cells.rst says.
 
 Second review of the plan
 -------------------------

@@ -275,6 +275,11 @@ class Builder:
         reach = VIA1_PAD[0] / 2
         self.out.add("Metal2", box(x - METAL2 / 2, min(y0, y1) - reach, x + METAL2 / 2, max(y0, y1) + reach))
 
+    def metal2_jog(self, y, x0, x1):
+        """A horizontal Metal2 link between two vertical lines at height y."""
+        half = METAL2 / 2
+        self.out.add("Metal2", box(min(x0, x1) - half, y - half, max(x0, x1) + half, y + half))
+
     # Pins
     def label(self, net, row, x, y):
         self.out.label(net, x, row_y(row, y))

@@ -1,5 +1,6 @@
 """Static latch-pair dividers"""
 
+from . import template as tp
 from .layout import GAP_Y, N_LAND_Y, P_LAND_Y, Mos, Plan, row_y
 
 NMOS = "sg13_lv_nmos"
@@ -9,7 +10,7 @@ PMOS = "sg13_lv_pmos"
 # band, beside the PMOS band and beside the VDD rail. A supply column blocks the
 # levels beside the rails, so only the band-side levels pass it.
 RAIL_OUT, BAND_OUT = 0.505, 0.875
-BAND_IN, RAIL_IN = 2.88, 3.275
+BAND_IN, RAIL_IN = 2.80, 3.275
 RAIL_TRACK = 0.21
 
 # Contact and gate columns alternate 0.285 um apart; a diffusion break is 0.51 um
@@ -22,17 +23,22 @@ BREAK = 0.51
 BESIDE_SUPPLY = 0.10
 INVERTER_PAD = 0.37
 
-# Clock lines over the internal contact columns of the keepers
+# Clock lines over the internal contact columns of the keepers. CLK steps left
+# in the lower row, away from CLKB, since their coupling swings twice the supply.
 CLK_X = 1.42
+CLK_LOWER_X = 1.22
 CLKB_X = 2.21
 
+# A via pad that holds Metal1's least area on its own
+TALL_PAD = (0.21, 0.45)
+
 WIDTHS = {
-    "clock": (0.15, 0.22),
-    "gate": (0.15, 0.21),
-    "inverter": (0.33, 0.45),
+    "clock": (0.15, 0.15),
+    "gate": (0.15, 0.15),
+    "inverter": (0.22, 0.30),
     "keeper": (0.15, 0.15),
-    "driver": (0.45, 0.6),
-    "feedback": (0.34, 0.45),
+    "driver": (0.40, 0.50),
+    "feedback": (0.22, 0.30),
 }
 
 
@@ -113,10 +119,10 @@ def draw_lower(cell):
     cell.gate(row, "XP2", [(x(3), BAND_IN)], pad=True)
     cell.gate(row, "XN5", [(x(5), RAIL_OUT)], pad=True)
     cell.gate(row, "XP5", [(x(5), RAIL_IN)], pad=True)
-    cell.metal1(row, [(x(3), BAND_IN), (CLK_X + 0.30, BAND_IN)])
-    cell.via(row, CLK_X, BAND_IN)
-    cell.metal1(row, [(CLK_X, RAIL_OUT), (x(5), RAIL_OUT)])
-    cell.via(row, CLK_X, RAIL_OUT)
+    cell.metal1(row, [(x(3), BAND_IN), (CLK_LOWER_X, BAND_IN)])
+    cell.via(row, CLK_LOWER_X, BAND_IN, metal1=TALL_PAD)
+    cell.metal1(row, [(CLK_LOWER_X, RAIL_OUT), (x(5), RAIL_OUT)])
+    cell.via(row, CLK_LOWER_X, RAIL_OUT)
     cell.metal1(row, [(x(3), BAND_OUT), (CLKB_X, BAND_OUT)])
     cell.via(row, CLKB_X, BAND_OUT)
     cell.metal1(row, [(x(5), RAIL_IN), (CLKB_X, RAIL_IN)], RAIL_TRACK)
@@ -186,7 +192,9 @@ def draw_div2s_x1(cell):
     lower = lambda y: row_y("lower", y)
     upper = lambda y: row_y("upper", y)
     cell.metal2(column(0), lower(BAND_IN), upper(N_LAND_Y))
-    cell.metal2(CLK_X, lower(RAIL_OUT), upper(BAND_OUT))
+    cell.metal2(CLK_LOWER_X, lower(RAIL_OUT), tp.VDD_RAIL_Y)
+    cell.metal2_jog(tp.VDD_RAIL_Y, CLK_LOWER_X, CLK_X)
+    cell.metal2(CLK_X, tp.VDD_RAIL_Y, upper(BAND_OUT))
     cell.metal2(CLKB_X, lower(BAND_OUT), upper(RAIL_OUT))
     cell.metal2(column(10), lower(N_LAND_Y), upper(P_LAND_Y))
 
