@@ -124,15 +124,16 @@ extracted cell, read from a saved waveform:
   The 30 fF point is clocked slower because at 1 GHz its Q edges are too slow for
   the cell to divide by two, and at 500 MHz the slow corner still fails. Each point
   must divide by two and agree within 4%. That limit catches an error of 5% and
-  leaves room for the 2.5% that the slow corner shows at 1 fF.
+  leaves room for the 2.5% that the slow corner showed at 1 fF for the first
+drawing of DIV2S_X1 (1.3% at most for the present one).
 
 Results
 -------
 
-The committed Liberty was written by ``dl char`` at commit 47f9155 on this
-machine. The figures below are read from it. The energy lines come from
-``python -m dual_latch.crosscheck typ slow`` at commit e791204, run after
-``dl char`` on a build whose Liberty matched the committed one byte for byte.
+The committed Liberty was written by ``dl char`` at commit 0af3b02 on this machine,
+and the CI run of that commit rebuilt it equal (signoff's rebuilt check). The
+figures below are read from it. The energy lines come from ``python -m
+dual_latch.crosscheck typ slow`` in that CI run.
 
 .. list-table:: DIV2S_X1
    :header-rows: 1
@@ -141,33 +142,27 @@ machine. The figures below are read from it. The energy lines come from
      - typ
      - slow
    * - CLK capacitance (rise, fall)
-     - 7.04 fF, 6.24 fF
-     - 6.93 fF, 6.16 fF
+     - 4.90 fF, 4.83 fF
+     - 4.85 fF, 4.80 fF
    * - min_period
-     - 0.519 ns
-     - 0.838 ns
+     - 0.331 ns
+     - 0.551 ns
    * - Minimum pulse width high, low at 0.02 ns transition
-     - 0.091 ns, 0.126 ns
-     - 0.149 ns, 0.207 ns
+     - 0.060 ns, 0.126 ns
+     - 0.091 ns, 0.225 ns
    * - Leakage, mean of the four states
-     - 96.9 pW
-     - 556 pW
+     - 70.1 pW
+     - 413 pW
    * - VDD energy per output cycle, 1 fF loads at 1 GHz (cross-check)
-     - 57.4 fJ simulated, 57.4 fJ from Liberty
-     - 45.4 fJ simulated, 46.6 fJ from Liberty
+     - 36.5 fJ simulated, 37.0 fJ from Liberty
+     - 29.8 fJ simulated, 30.1 fJ from Liberty
    * - VDD energy per output cycle, 30 fF loads at 250 MHz (cross-check)
-     - 141.5 fJ simulated, 141.6 fJ from Liberty
-     - 114.6 fJ simulated, 114.6 fJ from Liberty
-
-In ``signoff run`` at the same commit, every delay and slew that the arcs check
-simulated lay within 0.5% of the table.
+     - 120.7 fJ simulated, 121.0 fJ from Liberty
+     - 97.9 fJ simulated, 98.1 fJ from Liberty
 
 Time
 ----
 
-``dl char`` for both corners took 97 s of wall time on 2 cores
-(``taskset -c 0,1``), measured before ``min_period`` was limited to the two
-sharpest transitions, which removed 8 of the runs. Inside the CI runs of
-doc/ci.rst it took 77 s on 2 cores (commit 8729c3c) and 75 s on 8 cores (commit
-c4a9d69). The two corners run side by side on one thread each, so more cores do
-not shorten it.
+``dl char`` runs the two corners side by side on one thread each, so more cores do
+not shorten it. Inside the CI runs of doc/ci.rst it took 136 s on 2 cores (commit
+4cf3034) and 163 s on 8 cores (commit 0af3b02).

@@ -98,8 +98,8 @@ names the step of the plan that brings the cover, and signoff/pending lists it.
      - medium
      - Binding limits from a device-pitch estimate, stretch rows for the smaller areas.
      - Row div2s_x1_area passes in every ``signoff run``. DIV2S_X1 was 43.5 um2 by its
-       boundary with unshared diffusion, and is 32.7 um2 in the compact drawing, which
-       also meets the stretch row (36.3 um2).
+       boundary with unshared diffusion. In the compact drawing the row reads 38.4
+       um2, the bounding box with the well overhang, over the stretch row's 36.3 um2.
    * - 13
      - Work items far over three hours, and faults due before the Liberty they need.
      - medium
@@ -148,8 +148,8 @@ Findings of later work
      - low
      - None needed yet, the binding row passes either way. The cell's placement area
        (43.5 um2) was reported beside signoff's figure.
-     - README results. For the compact drawing signoff gives 32.7 um2, the placement
-       area of 9 sites.
+     - README results. For the compact drawing the area rows read 38.4 um2 and
+       signoff's figure DIV2S_X1.area_um2 is 32.7 um2, the placement area of 9 sites.
 
    * - 17
      - DIV2S_X1 as drawn misses its rate and energy rows. The toggle bench reads

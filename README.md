@@ -77,18 +77,18 @@ check that signoff makes.
 ## Results
 
 The results come from the `signoff run signoff/dual-latch.toml` of a CI run on a
-fresh clone at commit 109f6ef, on this machine pinned to two cores, which ended in
-SIGNOFF OPEN with every open item in signoff/pending.
+fresh clone at commit 0af3b02 on this machine (8 cores), which ended in SIGNOFF OPEN
+with every open item in signoff/pending.
 
 | Check | DIV2S_X1 |
 |---|---|
 | drc (kit's KLayout deck) | pass, no violation |
-| abutment (itself in every flip, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_dfrbp_1) | pass, 15 side-by-side junctions in 6 rows |
+| abutment (itself in every flip, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_dfrbp_1) | pass, 15 side-by-side junctions in 5 rows |
 | lvs (Magic and Netgen) | pass, 20 devices and 5 ports match |
-| pex, lef, original | pass, 14.7 fF of wiring capacitance |
+| pex, lef, original | pass, 7.79 fF of wiring capacitance (goal: at most 8 fF) |
 | logic (Verilog and Liberty against the extracted netlist at tt and ss) | pass |
 | liberty (OpenSTA and Yosys read both corners) | pass |
-| arcs (delays and slews within 0.5% of signoff's ngspice runs) | pass |
+| arcs (delays, slews, energy, capacitance and leakage against signoff's ngspice runs) | pass |
 | rebuilt (lef/, lib/, cells/*.v) | pass |
 | faults (non-inverted feedback, same clock phase, stale Liberty) | pass, each caught |
 | routed (fbdiv with four DIV2S_X1 among kit cells: kit DRC and LVS) | pass, 156 devices match |
@@ -102,25 +102,25 @@ same run.
 
 | Figure | DIV2S_X1 | sg13g2_dfrbp_1 |
 |---|---|---|
-| placement area | 43.5 um2 | 52.6 um2 (kit LEF) |
-| area judged by the spec rows | 49.9 um2, the layout's bounding box with well overhang | |
-| highest toggle rate, tt | 1.82 GHz | 3.20 GHz |
-| highest toggle rate, ss | 1.04 GHz | 1.95 GHz |
-| energy per output cycle at a 1 GHz clock, tt | 86.6 fJ | 131.2 fJ |
-| energy per output cycle at a 1 GHz clock, ss | 68.5 fJ | 105.7 fJ |
-| CLK capacitance, typ (Liberty) | 7.0 fF rising, 6.2 fF falling | 3.0 fF, 2.5 fF (kit Liberty) |
-| min_period, typ and slow (Liberty) | 0.519 ns and 0.838 ns | |
+| placement area | 32.7 um2 | 52.6 um2 (kit LEF) |
+| area judged by the spec rows | 38.4 um2, the layout's bounding box with well overhang | |
+| highest toggle rate, tt | 3.06 GHz | 3.20 GHz |
+| highest toggle rate, ss | 1.75 GHz | 1.95 GHz |
+| energy per output cycle at a 1 GHz clock, tt | 58.7 fJ | 131.2 fJ |
+| energy per output cycle at a 1 GHz clock, ss | 47.7 fJ | 105.7 fJ |
+| CLK capacitance, typ (Liberty) | 4.9 fF rising, 4.8 fF falling | 3.0 fF, 2.5 fF (kit Liberty) |
+| min_period, typ and slow (Liberty) | 0.331 ns and 0.551 ns | |
 
-DIV2S_X1 takes 34% less energy per output cycle than the kit flop, but it toggles at
-57% of its rate. signoff records these ratios as goals in the same run: rate 0.569 at
-tt and 0.534 at ss, energy 0.660 at tt and 0.648 at ss.
+DIV2S_X1 takes 55% less energy per output cycle than the kit flop and toggles at
+96% of its rate at tt and 90% at ss. signoff records these ratios as goals in the
+same run: rate 0.958 at tt and 0.897 at ss, energy 0.448 at tt and 0.452 at ss.
 
-It misses the specification's rows for rate (4.2 GHz at tt, 2.3 GHz at ss) and energy (60 fJ at tt, 50 fJ at ss). The wiring of the double-height
-layout, about 25 fF on the signal nets against a few fF of gates, sets both. A study
-of five latch topologies with 1.5 to 2 fF of wiring per net found none that meets
-both rows at once (doc/design_review.rst, finding 17). In the same run the kit
-flop's anchor figures (3.20 GHz and 116.6 fJ at tt, 1.95 GHz and 93.7 fJ at ss) lie
-inside the narrow rows that pin the benches.
+It meets the specification's energy rows (60 fJ at tt, 50 fJ at ss) and misses its
+rate rows (4.2 GHz at tt, 2.3 GHz at ss). Its schematic divides up to 4.33 GHz at
+tt, so the drawing's 7.8 fF of wiring sets the rate, above all about 1 fF between
+CLK and CLKB (doc/cells.rst). Three design attempts at the rate rows are recorded
+there. In the same run the kit flop's anchor figures (3.20 GHz and 116.6 fJ at tt,
+1.95 GHz and 93.7 fJ at ss) lie inside the narrow rows that pin the benches.
 
 ## Layout of the repository
 
