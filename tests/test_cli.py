@@ -197,20 +197,39 @@ def test_gen_out_in_proc(fake_magic, capsys):
     assert not Path("/proc/gds").exists() and not Path("/proc/lef").exists()
 
 
-@pytest.mark.skipif(os.geteuid() == 0, reason="root writes into a folder without write permission, "
-                    "so chmod cannot make a read-only --out here")
-def test_gen_out_without_write_permission(tmp_path, fake_magic, capsys):
-    out = tmp_path / "out"
-    out.mkdir()
-    out.chmod(0o555)
+def test_gen_out_without_write_permission(tmp_path):
+    # Root writes through a 0555 folder, so as root the command runs as nobody
+    import shutil
+    import subprocess
+    import tempfile
+    base = Path(tempfile.mkdtemp(prefix="dl_readonly_"))
     try:
-        assert main(["gen", "DIV2S_X1", "--out", str(out)]) == 1
-        err = capsys.readouterr().err
-        assert one_error_line(err) and "is not writable" in err
-        assert not fake_magic.exists()
+        base.chmod(0o777)
+        bin_folder = base / "magic_bin"
+        bin_folder.mkdir()
+        bin_folder.chmod(0o755)
+        called = base / "magic_called"
+        (bin_folder / "magic").write_text(f"#!/bin/sh\ntouch {called}\nexit 3\n")
+        (bin_folder / "magic").chmod(0o755)
+        out = base / "out"
+        out.mkdir()
+        out.chmod(0o555)
+        source = Path(__file__).resolve().parents[1] / "src"
+        command = [sys.executable, "-c", "import sys; from dual_latch.cli import main; "
+                   "sys.exit(main(sys.argv[1:]))", "gen", "DIV2S_X1", "--out", str(out)]
+        if os.geteuid() == 0:
+            assert shutil.which("setpriv"), "setpriv is needed to drop root for this test"
+            command = ["setpriv", "--reuid=65534", "--regid=65534", "--clear-groups"] + command
+        environment = dict(os.environ, PATH=f"{bin_folder}:{os.environ['PATH']}", PYTHONPATH=str(source),
+                           HOME=str(base))
+        run = subprocess.run(command, capture_output=True, text=True, env=environment, cwd=base)
+        assert run.returncode == 1, run.stderr
+        assert one_error_line(run.stderr) and "is not writable" in run.stderr
+        assert not called.exists()
         assert list(out.iterdir()) == []
     finally:
-        out.chmod(0o755)
+        (base / "out").chmod(0o755)
+        shutil.rmtree(base)
 
 
 def test_gen_writes_one_flat_cell(tmp_path):
