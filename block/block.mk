@@ -30,7 +30,7 @@ block:
 	  echo "block: $$step took $$(( $$(date +%s) - start )) s"; \
 	done
 	@cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_OUT)/
-	@echo "block: checking the rails under each DIV2S_X1"
+	@echo "block: checking the rails under each library cell"
 	@BLOCK_ODB=$(BLOCK_OUT)/6_final.odb openroad -no_init -no_splash -exit block/rows.tcl
 	@echo "block: checking clock periods against min_period"
 	@BLOCK_ODB=$(BLOCK_OUT)/6_final.odb BLOCK_SDC=block/fbdiv.sdc openroad -no_init -no_splash -exit block/min_period.tcl

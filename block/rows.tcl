@@ -1,6 +1,6 @@
 # fbdiv row check
 
-set cell DIV2S_X1
+set site DLSite
 read_db $::env(BLOCK_ODB)
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
@@ -49,12 +49,13 @@ proc rail_net {y x0 x1} {
 }
 
 # Check each row cell
-# A DIV2S_X1 must stand on a kit row in R0 and the mirrored row above it, so that
-# VSS runs along both its outer edges and VDD along its middle.
+# A library cell (on DLSite) must stand on a kit row in R0 and the mirrored row
+# above it, so that VSS runs along both its outer edges and VDD along its middle.
 set failures 0
 set count 0
 foreach inst [$block getInsts] {
-  if {[[$inst getMaster] getName] ne $cell} {
+  set master [$inst getMaster]
+  if {[$master getSite] eq "NULL" || [[$master getSite] getName] ne $site} {
     continue
   }
   incr count
@@ -71,18 +72,18 @@ foreach inst [$block getInsts] {
   if {!$good} {
     incr failures
   }
-  puts [format "rows: %-10s x %7s y %7s %-3s lower kit row %-4s rails %s %s %s  %s" \
-    [$inst getName] [um $x0] [um $y] [$inst getOrient] $lower \
+  puts [format "rows: %-10s %-10s x %7s y %7s %-3s lower kit row %-4s rails %s %s %s  %s" \
+    [$inst getName] [$master getName] [um $x0] [um $y] [$inst getOrient] $lower \
     $bottom $middle $top [expr {$good ? "ok" : "WRONG PAIR"}]]
 }
 
 if {$count == 0} {
-  puts "rows: no $cell in the block"
+  puts "rows: no cell on $site in the block"
   exit 1
 }
 if {$failures > 0} {
-  puts "rows: $failures of $count $cell instances sit on a wrong row pair"
+  puts "rows: $failures of $count instances on $site sit on a wrong row pair"
   exit 1
 }
-puts "rows: all $count $cell instances sit on VSS-VDD-VSS row pairs"
+puts "rows: all $count instances on $site sit on VSS-VDD-VSS row pairs"
 exit 0
