@@ -32,6 +32,12 @@ block:
 	@cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_OUT)/
 	@echo "block: checking the rails under each library cell"
 	@BLOCK_ODB=$(BLOCK_OUT)/6_final.odb openroad -no_init -no_splash -exit block/rows.tcl
+	@echo "block: the same check on a cell moved up one kit row must fail"
+	@BLOCK_ODB=$(BLOCK_OUT)/6_final.odb SHIFTED_ODB=$(BLOCK_OUT)/shifted.odb openroad -no_init -no_splash -exit tests/cases/shift_row_cell.tcl > $(BLOCK_OUT)/rows_shifted.log 2>&1 \
+	  || { echo "block: tests/cases/shift_row_cell.tcl failed, see $(BLOCK_OUT)/rows_shifted.log" >&2; exit 1; }
+	@BLOCK_ODB=$(BLOCK_OUT)/shifted.odb openroad -no_init -no_splash -exit block/rows.tcl >> $(BLOCK_OUT)/rows_shifted.log 2>&1; \
+	  status=$$?; grep -q "sit on a wrong row pair" $(BLOCK_OUT)/rows_shifted.log && [ $$status -ne 0 ] \
+	  || { echo "block: rows.tcl did not refuse a cell moved up one kit row, see $(BLOCK_OUT)/rows_shifted.log" >&2; exit 1; }
 	@echo "block: checking clock periods against min_period"
 	@BLOCK_ODB=$(BLOCK_OUT)/6_final.odb BLOCK_SDC=block/fbdiv.sdc openroad -no_init -no_splash -exit block/min_period.tcl
 	@echo "block: the same check on a clock faster than min_period must fail"

@@ -152,8 +152,10 @@ Its rails fall on the same nets because the cell is symmetric in its rails.
 The platform's power grid follows the kit rows with Metal1 rails, VSS at
 y = 22.68 + 7.56 k um and VDD halfway between. After the flow, ``block/rows.tcl``
 reads ``build/block/6_final.odb`` and prints the lower kit row and the three rail
-nets under each DIV2S_X1. If a cell stands on a pair with VDD along its outer edges,
-it names the cell and ``make block`` fails.
+nets under each cell on DLSite. If a cell stands on a pair with VDD along its outer
+edges, it names the cell and ``make block`` fails. ``make block`` then moves one
+such cell up by one kit row in a copy of the database
+(``tests/cases/shift_row_cell.tcl``) and fails unless the check refuses the copy.
 
 .. list-table:: DIV2S_X1 placement (kit rows counted from 0 at the bottom of the core)
    :header-rows: 1

@@ -11,10 +11,14 @@ ROOT = Path(__file__).parents[1]
 STUB = Path(__file__).parent / "cases" / "flow_stub"
 STEPS = ["synth", "floorplan", "place", "cts", "route", "finish"]
 
-# Stand-in for openroad: passes rows.tcl and min_period.tcl, and refuses the fast clock
+# Stand-in for openroad: passes rows.tcl and min_period.tcl, and refuses the fast
+# clock and the block with a cell moved up one row
 FAKE_OPENROAD = """#!/bin/sh
 case "$BLOCK_SDC" in
   *fbdiv_fast.sdc) echo "min_period: u_stage0/CLK runs faster than its min_period"; exit 1 ;;
+esac
+case "$BLOCK_ODB" in
+  *shifted.odb) echo "rows: 1 of 4 instances on DLSite sit on a wrong row pair"; exit 1 ;;
 esac
 echo "openroad_stub: $*"
 """
@@ -60,3 +64,20 @@ def test_block_names_the_failing_step(tmp_path, step):
     assert "flow_stub" not in run.stdout + run.stderr
     assert f"flow_stub: {step} fails" in (tmp_path / "build" / "block" / "flow.log").read_text()
     assert not (tmp_path / "build" / "block" / "6_final.odb").exists()
+
+
+# Stand-in for openroad whose row check passes even the moved cell
+LENIENT_OPENROAD = """#!/bin/sh
+case "$BLOCK_SDC" in
+  *fbdiv_fast.sdc) echo "min_period: u_stage0/CLK runs faster than its min_period"; exit 1 ;;
+esac
+echo "openroad_stub: $*"
+"""
+
+
+def test_block_fails_when_the_row_check_passes_a_moved_cell(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "FAKE_OPENROAD", LENIENT_OPENROAD)
+    run = make_block(tmp_path)
+    assert run.returncode != 0
+    assert "block: rows.tcl did not refuse a cell moved up one kit row" in run.stderr
+    assert "block: wrote" not in run.stdout
