@@ -1,4 +1,4 @@
-"""Compact drawing rules of DIV2S_X1"""
+"""Compact drawing rules of the row cells"""
 
 import klayout.db as db
 import pytest
@@ -11,17 +11,27 @@ from dual_latch.layout import LAND, N_TOP, P_BOTTOM, Builder
 # the well edge, one diffusion strip a band where a row allows it, each latch in
 # one row, Metal2 only across the VDD rail.
 LATCHES = {
-    "first": ("XN2", "XP2", "XN3", "XP3", "XN4", "XP4", "XN5", "XP5"),
-    "second": ("XN6", "XP6", "XN7", "XP7", "XN8", "XP8", "XN9", "XP9"),
+    "DIV2S_X1": {
+        "first": ("XN2", "XP2", "XN3", "XP3", "XN4", "XP4", "XN5", "XP5"),
+        "second": ("XN6", "XP6", "XN7", "XP7", "XN8", "XP8", "XN9", "XP9"),
+    },
+    "DIV2SR_X1": {
+        "first": ("XN2", "XP2", "XN3", "XP3", "XN4", "XP4", "XN5", "XP5", "XN11", "XP11"),
+        "second": ("XN6", "XP6", "XN7", "XP7", "XN8", "XP8", "XN9", "XP9", "XN12", "XP12"),
+    },
 }
-# The upper row holds the second latch and, after a break, the clock inverter
-STRIPS = {("lower", "n"): 1, ("lower", "p"): 1, ("upper", "n"): 2, ("upper", "p"): 2}
+
+# DIV2S_X1's upper row holds the second latch and, after a break, the clock
+# inverter. DIV2SR_X1 has its clock inverter in the lower row, and the upper PMOS
+# breaks where the keeper's CLKB gate passes between its two P8 columns.
+STRIPS = {
+    "DIV2S_X1": {("lower", "n"): 1, ("lower", "p"): 1, ("upper", "n"): 2, ("upper", "p"): 2},
+    "DIV2SR_X1": {("lower", "n"): 1, ("lower", "p"): 1, ("upper", "n"): 1, ("upper", "p"): 2},
+}
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    plan = plan_for("DIV2S_X1")
-    out = tmp_path_factory.mktemp("drawing")
+def draw(name, out):
+    plan = plan_for(name)
     mos = {(d.model, d.w): devices.Mos(d.model, d.w) for d in plan.devices}
     ties = {kind: devices.Tie(kind, plan.width) for kind in ("psc", "nsc")}
     paths = devices.build([*mos.values(), *ties.values()], out / "devices", "ihp-sg13g2")
@@ -29,6 +39,16 @@ def drawn(tmp_path_factory):
                       {kind: paths[spec] for kind, spec in ties.items()})
     cell = builder.build()
     return plan, builder, cell
+
+
+@pytest.fixture(scope="module", params=sorted(LATCHES))
+def drawn(request, tmp_path_factory):
+    return draw(request.param, tmp_path_factory.mktemp("drawing"))
+
+
+@pytest.fixture(scope="module")
+def drawn_div2s(tmp_path_factory):
+    return draw("DIV2S_X1", tmp_path_factory.mktemp("drawing"))
 
 
 def region(cell, name):
@@ -106,8 +126,9 @@ def test_channels_at_the_well_edge(drawn):
 
 
 def test_each_latch_in_one_row(drawn):
-    _, builder, _ = drawn
-    for latch, names in LATCHES.items():
+    plan, builder, _ = drawn
+    print(f"{plan.name}: latches {LATCHES[plan.name]}")
+    for latch, names in LATCHES[plan.name].items():
         rows = {builder.channels[name][0] for name in names}
         assert len(rows) == 1, f"{latch} latch spans {rows}"
 
@@ -118,12 +139,20 @@ def test_metal2_only_across_rows(drawn):
 
 
 def test_diffusion_strips(drawn):
-    _, _, cell = drawn
-    assert strips(cell) == STRIPS
+    plan, _, cell = drawn
+    print(f"{plan.name}: strips {strips(cell)}")
+    assert strips(cell) == STRIPS[plan.name]
 
 
-def test_rules_catch_a_bad_drawing(drawn):
-    plan, builder, cell = drawn
+def test_every_device_in_a_latch_or_named_outside(drawn):
+    plan, _, _ = drawn
+    outside = {"XN1", "XP1", "XN10", "XP10"}
+    in_latches = {name for names in LATCHES[plan.name].values() for name in names}
+    assert in_latches | outside == {device.name for device in plan.devices}
+
+
+def test_rules_catch_a_bad_drawing(drawn_div2s):
+    plan, builder, cell = drawn_div2s
     bad = builder.out.__class__(plan.name, plan.width)
     bad.cell.copy_shapes(cell.cell)
     # A Metal2 stub inside the lower row, a channel lifted off the well edge,
@@ -141,4 +170,4 @@ def test_rules_catch_a_bad_drawing(drawn):
     bad.cell.shapes(activ_index).insert(cut_region)
     assert len(metal2_within_a_row(bad)) == 1
     assert len(channels_off_edge(bad)) >= 1
-    assert strips(bad) != STRIPS
+    assert strips(bad) != STRIPS[plan.name]

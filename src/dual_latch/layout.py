@@ -62,6 +62,7 @@ class Plan:
     functions: dict = field(default_factory=dict)
     next_state: str = ""
     leakage_states: dict = field(default_factory=dict)
+    clear: str = ""
 
     @property
     def width(self):
