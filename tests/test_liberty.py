@@ -226,3 +226,141 @@ def test_read_figures_back(tmp_path):
     assert figures.keys() == expected.keys()
     for key, value in expected.items():
         assert figures[key] == pytest.approx(value, rel=1e-9), key
+
+
+RESET_CASE = Path(__file__).parent / "cases" / "char_typ_reset.json"
+
+
+def reset_case():
+    return json.loads(RESET_CASE.read_text())
+
+
+def reset_pin(data):
+    return data["cells"][0]["inputs"]["RESET_B"]
+
+
+def clear_arc(data, pin):
+    return data["cells"][0]["outputs"][pin]["arcs"][1]
+
+
+def timing_with(text, marker):
+    """The timing group that holds marker."""
+    return block(text, "timing ()", text.rindex("timing ()", 0, text.index(marker)))
+
+
+def test_clear_in_the_ff_group():
+    text = liberty.library_text(reset_case())
+    ff = block(text, "ff (IQ,IQN)")
+    print(ff)
+    assert 'clear : "!RESET_B";' in ff and 'clocked_on : "CLK";' in ff
+    assert "clear" not in block(liberty.library_text(case()), "ff (IQ,IQN)")
+
+
+def test_constraint_template_only_with_its_axis():
+    text = liberty.library_text(reset_case())
+    template = block(text, "lu_table_template (recovery_CONSTRAINT_3x3)")
+    print(template)
+    assert "variable_1 : constrained_pin_transition;" in template
+    assert "variable_2 : related_pin_transition;" in template
+    assert 'index_1 ("0.02, 0.16, 0.64");' in template
+    assert "recovery_CONSTRAINT" not in liberty.library_text(case())
+
+
+def test_clear_arcs_of_both_outputs():
+    text = liberty.library_text(reset_case())
+    q = block(text, "pin (Q)")
+    q_clear = timing_with(q, 'related_pin : "RESET_B"')
+    print(q_clear)
+    assert "timing_sense : positive_unate;" in q_clear and "timing_type : clear;" in q_clear
+    assert "cell_fall" in q_clear and "cell_rise" not in q_clear
+    q_n = block(text, "pin (Q_N)")
+    q_n_preset = timing_with(q_n, 'related_pin : "RESET_B"')
+    assert "timing_sense : negative_unate;" in q_n_preset and "timing_type : preset;" in q_n_preset
+    assert "rise_transition" in q_n_preset and "fall_transition" not in q_n_preset
+
+
+def test_reset_pin_constraints():
+    pin = block(liberty.library_text(reset_case()), "pin (RESET_B)")
+    print(pin)
+    assert "clock : true;" not in pin
+    recovery = timing_with(pin, "recovery_rising")
+    assert 'related_pin : "CLK";' in recovery and "timing_type : recovery_rising;" in recovery
+    assert '"0.03125, 0.009375, -0.00625", \\' in block(recovery, "rise_constraint (recovery_CONSTRAINT_3x3)")
+    removal = timing_with(pin, "removal_rising")
+    assert '"-0.02813, -0.00625, 0.009375", \\' in removal
+    width = timing_with(pin, "min_pulse_width")
+    assert 'related_pin : "RESET_B";' in width
+    assert '"0.1262, 0.1786, 0.2425, 0.341, 0.459"' in block(width, "fall_constraint (mpw_CONSTRAINT_5x1)")
+
+
+@pytest.mark.parametrize("sense", [None, "negative_unate", "non_unate"])
+def test_clear_arc_without_its_sense_fails(sense):
+    data = reset_case()
+    arc = clear_arc(data, "Q")
+    if sense is None:
+        del arc["timing_sense"]
+    else:
+        arc["timing_sense"] = sense
+    with pytest.raises(ValueError, match="timing_sense") as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+def test_clear_arc_needs_its_fall_tables():
+    data = reset_case()
+    del clear_arc(data, "Q")["fall_transition_ns"]
+    with pytest.raises(ValueError, match="missing fall_transition_ns") as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+def test_recovery_without_the_constraint_axis_fails():
+    data = reset_case()
+    del data["constraint_slews_ns"]
+    with pytest.raises(ValueError, match="the library has no constraint_slews_ns") as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+@pytest.mark.parametrize("related, fault", [("D", "related_pin D is no clock input"),
+                                            ("RESET_B", "related_pin RESET_B is no clock input")])
+def test_constraint_against_no_clock_fails(related, fault):
+    data = reset_case()
+    reset_pin(data)["related_pin"] = related
+    with pytest.raises(ValueError, match=fault) as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+def test_recovery_table_of_wrong_shape_fails():
+    data = reset_case()
+    reset_pin(data)["recovery_ns"] = reset_pin(data)["recovery_ns"][:2]
+    with pytest.raises(ValueError, match="table is 2x3, expected 3x3") as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+@pytest.mark.parametrize("key", ["removal_ns", "min_pulse_width_low_ns"])
+def test_reset_pin_missing_a_constraint_fails(key):
+    data = reset_case()
+    del reset_pin(data)[key]
+    with pytest.raises(ValueError, match=f"missing {key}") as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+def test_negative_pulse_width_fails():
+    data = reset_case()
+    reset_pin(data)["min_pulse_width_low_ns"][0] = -0.01
+    with pytest.raises(ValueError, match=r"min_pulse_width_low_ns\[0\].*negative") as error:
+        liberty.library_text(data)
+    print(error.value)
+
+
+def test_reset_cell_figures_read_back(tmp_path):
+    path = liberty.write(tmp_path / "typ.lib", reset_case())
+    figures = liberty.read_figures(path, "DIV2SR_X1")
+    clock = reset_case()["cells"][0]["inputs"]["CLK"]
+    print(figures)
+    assert figures["min_period_ns"] == pytest.approx(clock["min_period_ns"])
+    assert figures["clk_rise_capacitance_ff"] == pytest.approx(clock["rise_capacitance_pf"] * 1e3)

@@ -6,7 +6,9 @@ from pathlib import Path
 
 EDGE_TYPES = ("rising_edge", "falling_edge")
 TIMING_TYPES = EDGE_TYPES + ("clear", "preset")
-FF_ATTRIBUTES = ("clocked_on", "next_state")
+FF_ATTRIBUTES = ("clocked_on", "next_state", "clear")
+REQUIRED_FF = ("clocked_on", "next_state")
+SENSES = {"clear": "positive_unate", "preset": "negative_unate"}
 
 # Liberty timing table and the JSON key holding it
 RISE_TABLES = (("cell_rise", "cell_rise_ns"), ("rise_transition", "rise_transition_ns"))
@@ -102,6 +104,13 @@ class Grid:
         self.pulse_width = f"mpw_CONSTRAINT_{rows}x1"
         self.passive = f"passive_POWER_{rows}x1"
 
+        # Recovery and removal tables have their own, smaller transition axis
+        self.constraint_slews = None
+        if data.get("constraint_slews_ns") is not None:
+            self.constraint_slews = axis(data["constraint_slews_ns"], "constraint_slews_ns")
+            size = len(self.constraint_slews)
+            self.constraint = f"recovery_CONSTRAINT_{size}x{size}"
+
     def templates(self):
         index_1 = f'index_1 ("{row_text(self.slews)}");'
         index_2 = f'index_2 ("{row_text(self.loads)}");'
@@ -116,7 +125,24 @@ class Grid:
                    ["variable_1 : related_pin_transition;", index_1]),
             *group(f"power_lut_template ({self.passive})",
                    ["variable_1 : input_transition_time;", index_1]),
+            *self.constraint_template(),
         ]
+
+    def constraint_template(self):
+        if self.constraint_slews is None:
+            return []
+        index = f'("{row_text(self.constraint_slews)}");'
+        return group(f"lu_table_template ({self.constraint})",
+                     ["variable_1 : constrained_pin_transition;",
+                      "variable_2 : related_pin_transition;", f"index_1 {index}", f"index_2 {index}"])
+
+    def constraint_2d(self, name, values, where):
+        if self.constraint_slews is None:
+            raise ValueError(f"{where}: the library has no constraint_slews_ns")
+        size = len(self.constraint_slews)
+        rows = table(values, size, size, where, signed=True)
+        index = f'("{row_text(self.constraint_slews)}");'
+        return group(f"{name} ({self.constraint})", [f"index_1 {index}", f"index_2 {index}", *values_lines(rows)])
 
     def table_2d(self, name, template, values, where, signed=False):
         rows = table(values, len(self.slews), len(self.loads), where, signed)
@@ -191,7 +217,8 @@ def ff_lines(cell, where):
         raise ValueError(f"{where}: ff attribute {', '.join(unknown)} is not written")
     body = []
     for key in FF_ATTRIBUTES:
-        body.append(f'{key} : "{field(ff, key, where + " ff")}";')
+        if key in REQUIRED_FF or key in ff:
+            body.append(f'{key} : "{field(ff, key, where + " ff")}";')
     return group("ff (IQ,IQN)", body)
 
 
@@ -207,6 +234,11 @@ def arc_lines(grid, arc, inputs, where):
     body = [f'related_pin : "{related}";']
     if timing_type in EDGE_TYPES:
         body.append("timing_sense : non_unate;")
+    else:
+        sense = field(arc, "timing_sense", arc_where)
+        if sense != SENSES[timing_type]:
+            raise ValueError(f"{arc_where}: timing_sense {sense}, expected {SENSES[timing_type]}")
+        body.append(f"timing_sense : {sense};")
     body.append(f"timing_type : {timing_type};")
 
     # Write the needed tables and any other complete pair
@@ -248,7 +280,26 @@ def output_lines(grid, pin_name, pin, inputs, where):
     return group(f"pin ({pin_name})", body)
 
 
-def input_lines(grid, pin_name, pin, where):
+def clear_lines(grid, pin_name, pin, inputs, where):
+    """Recovery, removal and low pulse width of an asynchronous clear, where the pin has them."""
+    keys = ("recovery_ns", "removal_ns", "min_pulse_width_low_ns")
+    if all(pin.get(key) is None for key in keys):
+        return []
+    related = field(pin, "related_pin", where)
+    if related not in inputs or inputs[related].get("clock") is not True:
+        raise ValueError(f"{where}: related_pin {related} is no clock input of the cell")
+    body = []
+    for timing_type, key in (("recovery_rising", "recovery_ns"), ("removal_rising", "removal_ns")):
+        body += group("timing ()", [f'related_pin : "{related}";', f"timing_type : {timing_type};",
+                                    *grid.constraint_2d("rise_constraint", field(pin, key, where),
+                                                        f"{where} {key}")])
+    width = [f'related_pin : "{pin_name}";', "timing_type : min_pulse_width;"]
+    width += grid.table_1d("fall_constraint", grid.pulse_width, field(pin, "min_pulse_width_low_ns", where),
+                           f"{where} min_pulse_width_low_ns")
+    return body + group("timing ()", width)
+
+
+def input_lines(grid, pin_name, pin, inputs, where):
     pin_where = f"{where} pin {pin_name}"
     rise = number(field(pin, "rise_capacitance_pf", pin_where), f"{pin_where} rise_capacitance_pf")
     fall = number(field(pin, "fall_capacitance_pf", pin_where), f"{pin_where} fall_capacitance_pf")
@@ -261,6 +312,7 @@ def input_lines(grid, pin_name, pin, where):
              f"fall_capacitance : {num(fall)};",
              f"max_transition : {num(grid.slews[-1])};"]
     if not clock:
+        body += clear_lines(grid, pin_name, pin, inputs, pin_where)
         return group(f"pin ({pin_name})", body)
 
     period = number(field(pin, "min_period_ns", pin_where), f"{pin_where} min_period_ns")
@@ -297,7 +349,7 @@ def cell_lines(grid, cell):
     for pin_name, pin in outputs.items():
         body += output_lines(grid, pin_name, pin, inputs, name)
     for pin_name, pin in inputs.items():
-        body += input_lines(grid, pin_name, pin, name)
+        body += input_lines(grid, pin_name, pin, inputs, name)
 
     return group(f"cell ({name})", body)
 
