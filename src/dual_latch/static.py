@@ -39,8 +39,11 @@ WIDTHS = {
     "keeper": (0.15, 0.15),
     "driver": (0.40, 0.50),
     "feedback": (0.22, 0.30),
-    "nand_reset": (0.22, 0.15),
+    "nand": (0.33, 0.45),
+    "nand_reset": (0.33, 0.15),
     "keeper_reset": (0.15, 0.15),
+    "reset_driver": (0.45, 0.60),
+    "reset_feedback": (0.34, 0.45),
 }
 
 
@@ -251,18 +254,18 @@ DEVICES_RESET = (
     pair(("XN1", "XP1"), "clock", (("CLKB", "VSS"), ("CLKB", "VDD")), ("CLK", "CLK"))
     # first latch, with a NAND in place of its inverter
     + pair(("XN2", "XP2"), "gate", (("M", "Q_N"), ("M", "Q_N")), ("CLKB", "CLK"))
-    + pair(("XN3", "XP3"), "inverter", (("X1", "VSS"), ("MB", "VDD")), ("M", "M"))
+    + pair(("XN3", "XP3"), "nand", (("X1", "VSS"), ("MB", "VDD")), ("M", "M"))
     + pair(("XN11", "XP11"), "nand_reset", (("MB", "X1"), ("MB", "VDD")), ("RESET_B", "RESET_B"))
     + pair(("XN5", "XP5"), "keeper", (("M", "N4"), ("M", "P4")), ("CLK", "CLKB"))
     + pair(("XN4", "XP4"), "keeper", (("N4", "VSS"), ("P4", "VDD")), ("MB", "MB"))
     # second latch, its keeper a clocked NAND of Q and RESET_B
     + pair(("XN6", "XP6"), "gate", (("S", "MB"), ("S", "MB")), ("CLK", "CLKB"))
-    + pair(("XN7", "XP7"), "driver", (("Q", "VSS"), ("Q", "VDD")), ("S", "S"))
+    + pair(("XN7", "XP7"), "reset_driver", (("Q", "VSS"), ("Q", "VDD")), ("S", "S"))
     + pair(("XN12", "XP12"), "keeper_reset", (("S", "Y8"), ("S", "MB")), ("RESET_B", "RESET_B"))
     + pair(("XN9", "XP9"), "keeper", (("Y8", "N8"), ("S", "P8")), ("CLKB", "CLK"))
     + pair(("XN8", "XP8"), "keeper", (("N8", "VSS"), ("P8", "VDD")), ("Q", "Q"))
     # inverted output, fed back to the first latch
-    + pair(("XN10", "XP10"), "feedback", (("Q_N", "VSS"), ("Q_N", "VDD")), ("Q", "Q"))
+    + pair(("XN10", "XP10"), "reset_feedback", (("Q_N", "VSS"), ("Q_N", "VDD")), ("Q", "Q"))
 )
 
 
