@@ -21,10 +21,10 @@ module DIV2SR_X1 (Q, Q_N, CLK, RESET_B);
 
 	// Timing
 	specify
-		(posedge CLK => (Q : Q_N)) = (0.2606, 0.2953);
-		(negedge RESET_B => (Q : 1'b0)) = 0.3192;
-		(posedge CLK => (Q_N : Q)) = (0.5282, 0.4727);
-		(negedge RESET_B => (Q_N : 1'b0)) = 0.5495;
+		(posedge CLK => (Q : Q_N)) = (0.2369, 0.2798);
+		(negedge RESET_B => (Q : 1'b0)) = 0.3203;
+		(posedge CLK => (Q_N : Q)) = (0.4542, 0.4041);
+		(negedge RESET_B => (Q_N : 1'b0)) = 0.4925;
 	endspecify
 
 endmodule
