@@ -374,3 +374,297 @@ keeps the most energy to spare (1.3 fJ at tt, 2.3 fJ at ss) without falling a
 second bin. Narrower devices cost more rate than they save energy, because the
 wiring, about 8 fF, does not shrink with them. The rate rows need less wiring on
 the clock nets, or a latch with less clock load.
+
+DIV2SR_X1
+---------
+
+DIV2SR_X1 is DIV2S_X1 with an asynchronous active-low reset. While RESET_B is
+high, Q toggles on each rising edge of CLK as in DIV2S_X1. While RESET_B is low,
+the cell is held in state 0 (Q low, Q_N high) whatever CLK does, and it stays there
+while CLK runs. The first rising edge of CLK after RESET_B rises sets Q high, if
+RESET_B rose at least the recovery time before it (doc/characterisation.rst).
+``dl sheet DIV2SR_X1`` prints its datasheet.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - Clock. Q changes after each rising edge while RESET_B is high.
+   * - RESET_B
+     - input
+     - Asynchronous clear, active low
+   * - Q
+     - output
+     - CLK divided by 2, low during reset
+   * - Q_N
+     - output
+     - Complement of Q, also the feedback to the first latch
+   * - VDD, VSS
+     - supply
+     - VSS on the outer rails, VDD on the middle rail
+
+Both latches are forced during reset, so that the state holds with CLK running.
+In the first latch a NAND of M and RESET_B takes the place of the inverter, so MB
+is held high. In the second latch the clocked keeper becomes a clocked NAND of Q
+and RESET_B. XN12 in series cuts its pull-down, and XP12 passes MB, which the
+first latch holds high, to S. S high makes Q low and Q_N high. The schematic is
+cells/DIV2SR_X1.spice.
+
+.. list-table:: Devices (cells/DIV2SR_X1.spice)
+   :header-rows: 1
+
+   * - Devices
+     - Function
+     - NMOS / PMOS width (um)
+   * - XN1, XP1
+     - clock inverter, CLK to CLKB
+     - 0.15 / 0.15
+   * - XN2, XP2
+     - first latch's transmission gate, Q_N to M
+     - 0.15 / 0.15
+   * - XN3, XP3
+     - first latch's NAND, M half
+     - 0.33 / 0.45
+   * - XN11, XP11
+     - first latch's NAND, RESET_B half (XN11 in series with XN3)
+     - 0.33 / 0.15
+   * - XN4, XN5, XP4, XP5
+     - first latch's keeper, MB to M while CLK is high
+     - 0.15 / 0.15
+   * - XN6, XP6
+     - second latch's transmission gate, MB to S
+     - 0.15 / 0.15
+   * - XN7, XP7
+     - Q driver, S to Q
+     - 0.45 / 0.60
+   * - XN8, XN9, XP8, XP9
+     - second latch's keeper, Q to S while CLK is low
+     - 0.15 / 0.15
+   * - XN12, XP12
+     - second latch's keeper, RESET_B half (XN12 in series with XN9, XP12 from
+       MB to S)
+     - 0.15 / 0.15
+   * - XN10, XP10
+     - Q_N driver, Q to Q_N
+     - 0.34 / 0.45
+
+The NAND's M half, the Q driver and the Q_N driver have the widths of DIV2S_X1's
+attempt 2, and the clock inverter, the transmission gates and the keepers those of
+DIV2S_X1. All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um, one
+finger each.
+
+Why the reset is made this way
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reset adds no device on CLK or CLKB, so the clock load is DIV2S_X1's. The six
+added transistors all have RESET_B on their gates, and RESET_B does not switch
+while the cell divides. Its wiring therefore costs energy only where it couples to
+a switching net.
+
+The first latch needs the NAND. A reset device on M or MB would fight the
+transmission gate, which writes Q_N, high during reset, into M at every low phase
+of CLK. The NAND holds MB high with no fight.
+
+The second latch needs its keeper's pull-down cut. A PMOS pulling S up from MB
+without the cut loses to the keeper's two NMOS when Q is high and CLK low. In
+ngspice on the hand schematic without XN12, a PMOS of 0.15 to 0.30 um raised S
+to only 0.2 to 0.4 V at tt and at ss, and Q stayed high. With XN12 in the
+keeper's stack, a least-width XP12 clears the latch with no fight. XP12 runs from MB rather than
+from VDD because it sits at the end of the upper PMOS strip, beside MB, where a
+pull-up from VDD would need a supply column of its own.
+
+A NOR in the second latch would need an active-high reset, and so an inverter on
+RESET_B and one more net across the VDD rail.
+
+Layout
+~~~~~~
+
+The cell is 10 sites wide (4.80 um by 7.56 um, 36.3 um2) on the template of
+doc/template.rst and is drawn by the same compact rules as DIV2S_X1. The clock
+inverter moves to the left end of the lower row, where it shares the Q_N
+inverter's supply column. The rest of the lower row is DIV2S_X1's, two columns
+to the right, with the NAND's RESET_B half at its right end. Both cells draw the
+first latch with the same code in src/dual_latch/static.py.
+
+.. list-table:: Rows, left to right (columns 0.285 um apart)
+   :header-rows: 1
+
+   * - Row
+     - Diffusion columns and gates
+   * - lower
+     - CLKB, clock inverter (XN1, XP1), VSS and VDD, Q_N driver (XN10, XP10), Q_N,
+       transmission gate (XN2, XP2), M, keeper's clocked half (XN5, XP5), N4 and
+       P4, keeper's data half (XN4, XP4), VSS and VDD, NAND's M half (XN3, XP3),
+       X1 and MB, NAND's RESET_B half (XN11, XP11), MB and VDD
+   * - upper, NMOS
+     - Q, Q driver (XN7), VSS, keeper's data half (XN8), N8, keeper's clocked half
+       (XN9), Y8, XN12, S, transmission gate (XN6), MB
+   * - upper, PMOS
+     - Q, Q driver (XP7), VDD, keeper's data half (XP8), P8; then, after a break
+       through which XN9's gate passes, P8, keeper's clocked half (XP9), S,
+       transmission gate (XP6), MB, XP12, S
+
+X1 and Y8 are uncontacted diffusion between two gates. The two P8 columns are
+joined in Metal1 over XN9's gate, and the second S column is reached along the
+gap between the bands. Both CLKB gates of the upper row have their contacts on
+the PMOS side and both RESET_B gates on the NMOS side, so CLKB reaches the upper
+row only as far as its PMOS channel. Five nets cross the VDD rail on vertical
+Metal2 lines: Q at x = 1.12 um, CLK at 1.79 um, CLKB at 2.78 um, MB at 3.24 um
+and RESET_B at 3.90 um. The pins are on Metal1: CLK in the upper row's NMOS
+channel, RESET_B on its track beside the upper VSS rail, Q in the upper row's
+PMOS channel, and Q_N on the lower row's link between the bands.
+
+The cell's extracted wiring, signoff's figure DIV2SR_X1.wiring_fF, is bounded by
+a goal in signoff/dual-latch.toml: at most 10.25 fF, the compact estimate of
+8.2 fF with a quarter more. The estimate counts DIV2S_X1's five inner nets, P8,
+whose two columns are joined in Metal1, and four pin nets with RESET_B. The drawing
+extracts 9.74 fF. CLK carries 3.1 fF and CLKB 2.8 fF, as in DIV2S_X1, and the two
+couple by 0.73 fF, against 0.92 fF in DIV2S_X1. CLKB's Metal2 line ends in the
+upper row's PMOS channel and runs 0.99 um from CLK's. RESET_B carries 2.1 fF,
+mostly to the supplies, and 0.43 fF of it couples to MB.
+
+Figures
+~~~~~~~
+
+The table puts the figures of the toggle bench tog_div2sr_x1 on the hand
+schematic (``signoff sim signoff/dual-latch.toml tog_div2sr_x1 --schematic``, no
+wiring and no junction areas) beside those on the extracted layout (``signoff
+run``). Both come from commit f6063a8 on this machine. The bench drives CLK from a
+kit inverter on its own supply and loads Q with the CLK pin of an identical stage
+plus 2 fF, as tog_div2s_x1 does, with RESET_B of both stages held high.
+
+.. list-table:: DIV2SR_X1 in tog_div2sr_x1, schematic and extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - ss schematic
+     - ss extracted
+   * - fmax
+     - 3.97 GHz
+     - 2.93 GHz
+     - 2.37 GHz
+     - 1.68 GHz
+   * - Energy per output cycle at a 1 GHz clock
+     - 31.5 fJ
+     - 62.1 fJ
+     - 25.2 fJ
+     - 50.5 fJ
+
+The schematic meets both rate rows (3.8 GHz at tt, 2.1 GHz at ss), and the drawing
+costs 26% of the rate at tt and 29% at ss. In the same run DIV2SR_X1 toggles at
+0.92 times the rate of sg13g2_dfrbp_1 wired as a toggle at tt and 0.86 times at ss,
+at 0.47 times its energy at tt and 0.48 times at ss (signoff's ratio goals). The
+cell meets the energy rows (70 fJ at tt, 58 fJ at ss), the energy check and the
+area rows (42.2 um2 for its bounding box), and misses the rate rows.
+
+Attempts at the rate rows
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DIV2SR_X1 misses div2sr_x1_fmax_tt (3.8 GHz) and div2sr_x1_fmax_ss (2.1 GHz). Each
+attempt is measured by ``signoff run`` in tog_div2sr_x1 and listed with the commit
+of its run. The rows stay open in signoff/pending until a design meets them.
+
+.. list-table:: Attempts
+   :header-rows: 1
+
+   * - #
+     - Circuit and drawing
+     - tt rate and energy
+     - ss rate and energy
+     - Run
+   * - 1
+     - The circuit and drawing of this guide with DIV2S_X1's widths, the NAND at
+       0.22 / 0.30 (M half) and 0.22 / 0.15 (RESET_B half), the Q driver at
+       0.40 / 0.50 and the Q_N driver at 0.22 / 0.30 (9.75 fF of wiring)
+     - 2.69 GHz, 59.7 fJ
+     - 1.54 GHz, 48.6 fJ
+     - ``signoff run`` on this machine at commit a156ee8
+   * - 2
+     - The circuit, widths and drawing of this guide (9.74 fF of wiring)
+     - 2.93 GHz, 62.1 fJ
+     - 1.68 GHz, 50.5 fJ
+     - ``signoff run`` on this machine at commit f6063a8
+
+Attempt 1's schematic divided up to 3.81 GHz at 28.3 fJ at tt and 2.17 GHz at
+22.7 fJ at ss. Attempt 1 was 12% slower than DIV2S_X1 at both corners, for
+1.0 fJ more at tt and 0.9 fJ at ss. Attempt 2 came from the trials below, each a
+``dl gen`` and a ``signoff sim`` of tog_div2sr_x1 at tt and ss on a working copy
+of commit a156ee8. They were not committed, so they are not counted as attempts.
+Only the chosen widths were run through DRC and LVS. The RESET_B halves of the
+NAND's PMOS and of the keeper stay at 0.15 um, and the clock inverter and the
+keepers at DIV2S_X1's widths.
+
+.. list-table:: Sizing trials (NMOS / PMOS width in um)
+   :header-rows: 1
+
+   * - NAND, M half
+     - NAND, RESET_B NMOS
+     - Q driver
+     - Q_N driver
+     - Gates
+     - tt rate and energy
+     - ss rate and energy
+   * - 0.22 / 0.30
+     - 0.22
+     - 0.40 / 0.50
+     - 0.22 / 0.30
+     - 0.15 / 0.15
+     - 2.69 GHz, 59.7 fJ (attempt 1)
+     - 1.54 GHz, 48.6 fJ
+   * - 0.33 / 0.30
+     - 0.33
+     - 0.40 / 0.50
+     - 0.22 / 0.30
+     - 0.15 / 0.15
+     - 2.69 GHz, 60.3 fJ
+     - 1.54 GHz, 49.1 fJ
+   * - 0.22 / 0.30
+     - 0.22
+     - 0.45 / 0.60
+     - 0.34 / 0.45
+     - 0.15 / 0.15
+     - 2.69 GHz, 61.1 fJ
+     - 1.54 GHz, 49.7 fJ
+   * - 0.33 / 0.30
+     - 0.33
+     - 0.45 / 0.60
+     - 0.34 / 0.45
+     - 0.15 / 0.15
+     - 2.81 GHz, 61.7 fJ
+     - 1.60 GHz, 50.1 fJ
+   * - 0.22 / 0.30
+     - 0.22
+     - 0.40 / 0.50
+     - 0.22 / 0.30
+     - 0.22 / 0.30
+     - 2.58 GHz, 61.8 fJ
+     - 1.54 GHz, 50.2 fJ
+   * - 0.33 / 0.45
+     - 0.33
+     - 0.45 / 0.60
+     - 0.34 / 0.45
+     - 0.15 / 0.15
+     - 2.93 GHz, 62.1 fJ (attempt 2)
+     - 1.68 GHz, 50.5 fJ
+   * - 0.44 / 0.45
+     - 0.44
+     - 0.50 / 0.70
+     - 0.40 / 0.55
+     - 0.15 / 0.15
+     - 2.93 GHz, 63.9 fJ
+     - 1.75 GHz, 51.8 fJ
+
+The bench's bisection reports rates in steps of about 4.4% (2.58, 2.69, 2.81 and
+2.93 GHz at tt), so trials in one step are not told apart. From attempt 1, two
+steps at tt cost 2.4 fJ. Wider transmission gates lost rate, since they load the
+clock lines. The widest trial gained one more step at ss and none at tt, for
+1.8 fJ more at tt. Attempt 2 keeps 7.9 fJ to spare at tt and 7.5 fJ at ss, and sits 23% below the tt
+rate row and 20% below the ss one. By these trials, sizing within the energy rows
+does not close that gap. As for DIV2S_X1, the rate rows need less wiring on the
+clock nets or a latch with less clock load.

@@ -101,6 +101,53 @@ How each figure is measured
        periods found at CLK transitions of 0.02 and 0.08 ns. At slower transitions the
        ramp itself sets the period, and the pulse-width tables govern.
 
+Cells with a reset
+------------------
+
+DIV2SR_X1 is characterised as DIV2S_X1 with RESET_B held high, and then for its
+reset. Its Liberty has ``clear : "!RESET_B"`` in the ff group, a clear arc from
+RESET_B on Q (positive unate, Q falls) and a preset arc from RESET_B on Q_N
+(negative unate, Q_N rises), as the kit's sg13g2_dfrbp_1 has. RESET_B's pin has
+its capacitance, a recovery and a removal constraint against the rising edge of
+CLK and the minimum width of a low pulse. Each RESET_B edge is a straight ramp
+like CLK's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measurement
+   * - RESET_B to Q and RESET_B to Q_N delay and transition
+     - The grid of the CLK arcs, with RESET_B's transition as the index. Each run
+       starts in state 1 (Q high), with CLK held low or held high, and RESET_B
+       falls. The table holds, point by point, the slower of the two CLK levels.
+   * - RESET_B capacitance
+     - Charge into the RESET_B pin over its falling and its rising edge in the same
+       runs, divided by VDD, the mean over the grid and both CLK levels.
+   * - Minimum pulse width of RESET_B low
+     - At each RESET_B transition, the shortest low pulse after which Q is low and
+       Q_N high, from state 1 at each CLK level, by the geometric bisection of the
+       CLK pulse widths. The larger of the two CLK levels is kept. A short pulse
+       with CLK high is not enough, because the first latch's keeper needs time to
+       pull M low before RESET_B rises.
+   * - Recovery and removal of RESET_B
+     - From the cleared state with CLK low, CLK rises once and RESET_B rises near
+       that edge, both measured at their 50% points. Recovery is the least time by
+       which RESET_B may rise before the edge and the edge still sets Q high.
+       Removal is the least time by which RESET_B may rise after the edge and Q
+       still stays low. Either may be negative, so each is found by a linear
+       bisection of 9 steps between -0.8 ns and 0.8 ns, after checking that the
+       top passes and the bottom fails. The result is the passing end, within
+       3.1 ps of the true limit. The table is 3 by 3, over RESET_B and CLK
+       transitions of 0.02, 0.16 and 0.64 ns (template ``recovery_CONSTRAINT_3x3``).
+   * - Leakage
+     - Six states: the four of DIV2S_X1 with RESET_B high, and state 0 with
+       RESET_B low at each CLK level.
+
+An unknown clear pin, a state that leaves an input unset, or a recovery or removal
+search that passes at its bottom stops ``dl char`` with one error line, as the
+other failures do.
+
 Cross-check of the figures that signoff does not simulate
 ---------------------------------------------------------
 
@@ -160,9 +207,47 @@ dual_latch.crosscheck typ slow`` in that CI run.
      - 120.7 fJ simulated, 121.0 fJ from Liberty
      - 97.9 fJ simulated, 98.1 fJ from Liberty
 
+DIV2SR_X1's figures below are read from the Liberty that ``dl char`` wrote from
+commit 55d326a on this machine, committed as f6063a8. DIV2S_X1's figures in that
+Liberty equal those above. The energy cross-check is not run for DIV2SR_X1.
+
+.. list-table:: DIV2SR_X1
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+   * - CLK capacitance (rise, fall)
+     - 4.73 fF, 4.69 fF
+     - 4.68 fF, 4.65 fF
+   * - min_period
+     - 0.341 ns
+     - 0.568 ns
+   * - Minimum pulse width of CLK high, low at 0.02 ns transition
+     - 0.083 ns, 0.126 ns
+     - 0.126 ns, 0.225 ns
+   * - RESET_B capacitance (rise, fall)
+     - 3.06 fF, 3.30 fF
+     - 3.03 fF, 3.26 fF
+   * - RESET_B to Q fall, RESET_B to Q_N rise, at 0.02 ns and 1 fF
+     - 0.200 ns, 0.239 ns
+     - 0.362 ns, 0.429 ns
+   * - Minimum pulse width of RESET_B low at 0.02 ns transition
+     - 0.137 ns
+     - 0.266 ns
+   * - Recovery, removal at 0.02 ns on both pins
+     - 0.019 ns, -0.016 ns
+     - 0.031 ns, -0.028 ns
+   * - Leakage, mean of the six states
+     - 92.4 pW
+     - 521 pW
+
 Time
 ----
 
 ``dl char`` runs the two corners side by side on one thread each, so more cores do
 not shorten it. Inside the CI runs of doc/ci.rst it took 136 s on 2 cores (commit
-4cf3034) and 163 s on 8 cores (commit 0af3b02).
+4cf3034) and 163 s on 8 cores (commit 0af3b02), for DIV2S_X1 alone. With
+DIV2SR_X1 and its reset searches it took 9 min 16 s at commit a156ee8 and
+10 min 14 s at commit 55d326a on two cores of this machine (``taskset -c 6,7``),
+outside CI, with other simulations running on the other cores.

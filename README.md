@@ -14,7 +14,8 @@ divider, sg13g2_dfrbp_1 wired as a toggle.
 | Cell | Circuit | Ports | State |
 |---|---|---|---|
 | DIV2S_X1 | static latch pair in CMOS with transmission-gate latches, clocked keepers and an internal clock inverter | CLK in; Q, Q_N out | drawn and characterised at typ and slow |
-| DIV2T_X1, DIV2SR_X1, DIV23_X1, DIV2S_X2, DIV2T_X2 | TSPC, reset, divide-by-2/3 and X2 variants | | not built yet |
+| DIV2SR_X1 | DIV2S_X1 with an asynchronous active-low reset: a NAND in place of the first latch's inverter and a clocked NAND keeper in the second latch | CLK, RESET_B in; Q, Q_N out | drawn and characterised at typ and slow, misses its rate rows (doc/cells.rst) |
+| DIV2T_X1, DIV23_X1, DIV2S_X2, DIV2T_X2 | TSPC, divide-by-2/3 and X2 variants | | not built yet |
 | DIV2CML_NKA, DIV2CML_KA | MOS CML blocks without and with keep-alive current | | not built yet |
 
 Q toggles on each rising edge of CLK. DIV2S_X1 has no reset and starts in an unknown
