@@ -4,7 +4,8 @@ FLOW_HOME ?= /opt/orfs/flow
 BLOCK_OUT := build/block
 BLOCK_WORK := $(BLOCK_OUT)/flow
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/fbdiv/base
-BLOCK_CELL_GDS := build/gds/DIV2S_X1.gds
+BLOCK_CELLS := DIV2S_X1 DIV2SR_X1
+BLOCK_CELL_GDS := $(foreach cell,$(BLOCK_CELLS),build/gds/$(cell).gds)
 BLOCK_LOG := $(BLOCK_OUT)/flow.log
 BLOCK_STEPS := synth floorplan place cts route finish
 
@@ -14,12 +15,15 @@ BLOCK_FLOW := env TMPDIR=/tmp TERM=xterm $(MAKE) --no-print-directory \
 	DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
 	FLOW_VARIANT=base \
+	DL_CELLS="$(BLOCK_CELLS)" \
 	NUM_CORES=$(shell nproc)
 
 .PHONY: block
 
 block:
-	@test -f $(BLOCK_CELL_GDS) || { echo "block: $(BLOCK_CELL_GDS) is missing, run 'make cells' first" >&2; exit 1; }
+	@for gds in $(BLOCK_CELL_GDS); do \
+	  test -f $$gds || { echo "block: $$gds is missing, run 'make cells' first" >&2; exit 1; }; \
+	done
 	@rm -rf $(BLOCK_OUT)
 	@mkdir -p $(BLOCK_WORK)
 	@echo "block: running OpenROAD-flow-scripts into $(BLOCK_WORK), log in $(BLOCK_LOG)"

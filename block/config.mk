@@ -12,11 +12,12 @@ export SDC_FILE = $(BLOCK_DIR)/fbdiv.sdc
 
 # Project views
 # The site LEF goes first, because the cell LEF refers to DLSite.
-export ADDITIONAL_LEFS = $(PROJECT_DIR)/lef/dual_latch.lef $(PROJECT_DIR)/lef/DIV2S_X1.lef
+# DL_CELLS comes from block/block.mk.
+export ADDITIONAL_LEFS = $(PROJECT_DIR)/lef/dual_latch.lef $(foreach cell,$(DL_CELLS),$(PROJECT_DIR)/lef/$(cell).lef)
 export ADDITIONAL_LIBS = $(PROJECT_DIR)/lib/dual_latch_typ_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS = $(PROJECT_DIR)/lib/dual_latch_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(PROJECT_DIR)/lib/dual_latch_slow_1p08V_125C.lib
-export ADDITIONAL_GDS = $(PROJECT_DIR)/build/gds/DIV2S_X1.gds
+export ADDITIONAL_GDS = $(foreach cell,$(DL_CELLS),$(PROJECT_DIR)/build/gds/$(cell).gds)
 
 # Time both corners
 export CORNERS = slow typ

@@ -1,12 +1,12 @@
 The fbdiv block
 ===============
 
-fbdiv is the routed test block of dual-latch, a PLL feedback divider. Four DIV2S_X1
-in series divide a gated input clock by 16, and a kit flop retimes the last stage's
-output to the input clock. The block places the double-height DIV2S_X1 among the
-kit's sg13g2_stdcell rows and routes it with OpenROAD-flow-scripts, so that the
-``routed`` check of signoff can run the kit's DRC and LVS on a real placement of
-the cell.
+fbdiv is the routed test block of dual-latch, a PLL feedback divider. Three DIV2S_X1
+and a DIV2SR_X1 in series divide a gated input clock by 16, and a kit flop retimes
+the last stage's output to the input clock. The block places the double-height
+library cells among the kit's sg13g2_stdcell rows and routes them with
+OpenROAD-flow-scripts, so that the ``routed`` check of signoff can run the kit's DRC
+and LVS on a real placement of each cell.
 
 Ports
 -----
@@ -25,7 +25,7 @@ Ports
      - Clock enable, high to divide. It may change only while ``clk_in`` is low.
    * - ``rst_n``
      - input
-     - Asynchronous reset of the retiming flop, active low
+     - Asynchronous reset of the retiming flop and of the last stage, active low
    * - ``div_out``
      - output
      - ``clk_in`` divided by 16, retimed to the rising edge of ``clk_in``
@@ -34,7 +34,8 @@ Ports
      - Q of the last stage, not timed
 
 The DIV2S_X1 stages have no reset and start in an unknown state, so ``div_out``
-has an unknown phase against ``clk_in`` after power-up.
+has an unknown phase against ``clk_in`` after power-up. ``rst_n`` holds the last
+stage's Q low, so ``div_raw`` and ``div_out`` stay low while it is asserted.
 
 Instances
 ---------
@@ -50,8 +51,12 @@ tree and filler cells.
      - Role
      - Added by
    * - DIV2S_X1
-     - ``u_stage0`` to ``u_stage3``
+     - ``u_stage0`` to ``u_stage2``
      - Divide-by-2 chain. Each stage's Q drives the next stage's CLK.
+     - fbdiv.v
+   * - DIV2SR_X1
+     - ``u_stage3``
+     - Last stage of the chain, cleared by ``rst_n``
      - fbdiv.v
    * - sg13g2_and2_1
      - ``u_gate``
@@ -69,16 +74,21 @@ tree and filler cells.
      - 5
      - Clock tree of ``clk_in``
      - the flow
+   * - sg13g2_dlygate4sd3_1
+     - 2
+     - Hold repair
+     - the flow
    * - sg13g2_fill_1, sg13g2_fill_2
-     - 12 and 1771
+     - 1786 in all
      - Filler
      - the flow
 
 Running the flow
 ----------------
 
-Run ``make block`` from the project's root. It needs ``build/gds/DIV2S_X1.gds``,
-which ``make cells`` writes, and OpenROAD-flow-scripts in ``$FLOW_HOME``. The
+Run ``make block`` from the project's root. It needs the GDS of each library cell
+in the block (``build/gds/DIV2S_X1.gds`` and ``build/gds/DIV2SR_X1.gds``), which
+``make cells`` writes, and OpenROAD-flow-scripts in ``$FLOW_HOME``. The
 target removes ``build/block`` and runs the flow for ihp-sg13g2 from a clean state
 with as many threads as ``nproc`` reports. The flow's steps (synth, floorplan, place,
 cts, route and finish) run one at a time, their output goes to
@@ -99,7 +109,7 @@ build/block/flow.log`` and the target ends with a non-zero exit.
    * - ``block/tracks.tcl``
      - Routing tracks
    * - ``block/rows.tcl``
-     - Check of the rails under each DIV2S_X1
+     - Check of the rails under each library cell
    * - ``block/min_period.tcl``
      - Check of every clock pin against its Liberty ``min_period``
    * - ``block/block.mk``
@@ -117,11 +127,11 @@ The flow reads the project's views where they are built, and never copies them.
    * - Setting
      - Value
    * - LEF
-     - ``lef/dual_latch.lef`` (site ``DLSite``) and ``lef/DIV2S_X1.lef``
+     - ``lef/dual_latch.lef`` (site ``DLSite``), ``lef/DIV2S_X1.lef`` and ``lef/DIV2SR_X1.lef``
    * - Liberty
      - ``lib/dual_latch_typ_1p20V_25C.lib`` and ``lib/dual_latch_slow_1p08V_125C.lib``
    * - GDS
-     - ``build/gds/DIV2S_X1.gds``
+     - ``build/gds/DIV2S_X1.gds`` and ``build/gds/DIV2SR_X1.gds``
    * - Corners
      - slow and typ
    * - Additional site
@@ -137,7 +147,7 @@ The flow reads the project's views where they are built, and never copies them.
 
 The kit's decap cells break rule M1.b, so the flow fills gaps with filler cells
 alone. The platform's own track file does not follow the 0.48 um by 0.42 um grid on
-which DIV2S_X1 places its pins, and ``block/tracks.tcl`` replaces it.
+which the library cells place their pins, and ``block/tracks.tcl`` replaces it.
 
 Rows and power grid
 -------------------
@@ -147,7 +157,13 @@ DLSite rows. The first kit row, at the bottom of the core, is in R0, and every D
 row covers a kit row in R0 and the mirrored row above it. A DIV2S_X1 therefore has
 VSS along both its outer edges and VDD along its middle, as the kit rows below it
 do. The DLSite rows alternate between R0 and MX, so a cell in an MX row is mirrored.
-Its rails fall on the same nets because the cell is symmetric in its rails.
+Its rails fall on the same nets because each cell is symmetric in its rails.
+
+``block/block.mk`` names the library cells of the block in ``BLOCK_CELLS`` and
+passes them to the flow, which reads each cell's LEF and GDS. A cell's LEF pin holds
+all of the pin's Metal1 and Metal2, joined through Via1, and the cell's other Via1
+is obstruction, so that the router reaches a pin on either layer and drops no via
+on a via of the cell.
 
 The platform's power grid follows the kit rows with Metal1 rails, VSS at
 y = 22.68 + 7.56 k um and VDD halfway between. After the flow, ``block/rows.tcl``
@@ -157,31 +173,36 @@ edges, it names the cell and ``make block`` fails. ``make block`` then moves one
 such cell up by one kit row in a copy of the database
 (``tests/cases/shift_row_cell.tcl``) and fails unless the check refuses the copy.
 
-.. list-table:: DIV2S_X1 placement (kit rows counted from 0 at the bottom of the core)
+.. list-table:: Library cell placement (kit rows counted from 0 at the bottom of the core)
    :header-rows: 1
 
    * - Instance
+     - Cell
      - Origin (um)
      - Orientation
      - Kit rows
      - Rails bottom, middle, top
    * - ``u_stage0``
-     - (32.64, 60.48)
+     - DIV2S_X1
+     - (30.24, 60.48)
      - MX
      - 10 and 11
      - VSS, VDD, VSS
    * - ``u_stage1``
-     - (30.24, 68.04)
-     - R0
-     - 12 and 13
-     - VSS, VDD, VSS
-   * - ``u_stage2``
-     - (28.32, 60.48)
+     - DIV2S_X1
+     - (19.68, 60.48)
      - MX
      - 10 and 11
      - VSS, VDD, VSS
+   * - ``u_stage2``
+     - DIV2S_X1
+     - (24.48, 52.92)
+     - R0
+     - 8 and 9
+     - VSS, VDD, VSS
    * - ``u_stage3``
-     - (24.00, 60.48)
+     - DIV2SR_X1
+     - (25.44, 60.48)
      - MX
      - 10 and 11
      - VSS, VDD, VSS
@@ -207,6 +228,11 @@ had 2.5 ns against 0.55 ns, a slack of 1.95 ns. ``make block`` then runs the sam
 check with ``tests/cases/fbdiv_fast.sdc``, whose 0.54 ns clock is too fast, and
 fails unless the check refuses it.
 
+``rst_n`` is timed on ``clk_in`` like the other inputs, so its release at
+``u_stage3/RESET_B`` is checked for recovery and removal against the rising edge of
+``div_stage2``, the clock of that stage. The flow meets removal with two
+sg13g2_dlygate4sd3_1 on ``rst_n``.
+
 With two corners, OpenSTA takes the ripple of the divided clocks from the slow
 corner in both, so the report gives the retiming path's slow slack under the typ
 corner too.
@@ -214,11 +240,11 @@ corner too.
 Results
 -------
 
-The figures come from one run of the ``block`` target pinned to four cores
-(``taskset -c 0-3``, so ``nproc`` gave 4), on the tree of the commit that redrew
-DIV2S_X1 for attempt 3 of doc/cells.rst, while other simulations ran on the other
-cores. The reports are under ``build/block/flow/reports/ihp-sg13g2/fbdiv/base`` and
-the figures in ``build/block/flow/logs/ihp-sg13g2/fbdiv/base/6_report.json``.
+The figures come from one run of the ``block`` target on eight cores (``nproc``
+gave 8) while other simulations ran, on the tree of the commit that put DIV2SR_X1
+into the block. The reports are under
+``build/block/flow/reports/ihp-sg13g2/fbdiv/base`` and the figures in
+``build/block/flow/logs/ihp-sg13g2/fbdiv/base/6_report.json``.
 
 .. list-table:: Results
    :header-rows: 1
@@ -226,19 +252,19 @@ the figures in ``build/block/flow/logs/ihp-sg13g2/fbdiv/base/6_report.json``.
    * - Figure
      - Value
    * - Instances without filler
-     - 15
+     - 17
    * - Cell area
-     - 294 um2, of which the four DIV2S_X1 take 131 um2
+     - 330 um2, of which the three DIV2S_X1 take 98 um2 and the DIV2SR_X1 36 um2
    * - Core area
      - 6786 um2
    * - Utilisation
-     - 4%
+     - 5%
    * - Worst setup slack, both corners
      - 0.94 ns
    * - Worst hold slack, both corners
-     - 0.29 ns
+     - 0.17 ns, removal of ``u_stage3/RESET_B`` at typ
    * - Violations after detailed routing
      - 0
    * - Wall time of the ``block`` target
-     - about 2 min (synth 8 s, floorplan 14 s, place 22 s, cts 19 s, route 28 s,
-       finish 25 s, then the checks)
+     - about 1 min (synth 6 s, floorplan 6 s, place 9 s, cts 7 s, route 12 s,
+       finish 11 s, then the checks)

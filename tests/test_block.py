@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).parents[1]
 STUB = Path(__file__).parent / "cases" / "flow_stub"
 STEPS = ["synth", "floorplan", "place", "cts", "route", "finish"]
+CELLS = ["DIV2S_X1", "DIV2SR_X1"]
 
 # Stand-in for openroad: passes rows.tcl and min_period.tcl, and refuses the fast
 # clock and the block with a cell moved up one row
@@ -24,9 +25,11 @@ echo "openroad_stub: $*"
 """
 
 
-def make_block(tmp_path, *settings):
+def make_block(tmp_path, *settings, missing=()):
     (tmp_path / "build" / "gds").mkdir(parents=True)
-    (tmp_path / "build" / "gds" / "DIV2S_X1.gds").write_bytes(b"")
+    for cell in CELLS:
+        if cell not in missing:
+            (tmp_path / "build" / "gds" / f"{cell}.gds").write_bytes(b"")
     fake = tmp_path / "fake_bin"
     fake.mkdir()
     (fake / "openroad").write_text(FAKE_OPENROAD)
@@ -81,3 +84,9 @@ def test_block_fails_when_the_row_check_passes_a_moved_cell(tmp_path, monkeypatc
     assert run.returncode != 0
     assert "block: rows.tcl did not refuse a cell moved up one kit row" in run.stderr
     assert "block: wrote" not in run.stdout
+
+
+def test_block_names_a_missing_cell_layout(tmp_path):
+    run = make_block(tmp_path, missing=("DIV2SR_X1",))
+    assert run.returncode != 0
+    assert "block: build/gds/DIV2SR_X1.gds is missing, run 'make cells' first" in run.stderr

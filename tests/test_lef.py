@@ -75,3 +75,33 @@ def test_missing_boundary_fails():
     cell.shapes(layout.layer(*tp.LAYERS["prBoundary"])).clear()
     with pytest.raises(ValueError, match="no prBoundary"):
         lef.macro(layout, cell, {"A": "INPUT"})
+
+
+def with_vias(layout, cell):
+    """Join pin A's Metal1 to the Metal2 line, and that line to the upper Metal1 piece."""
+    via = layout.layer(*tp.LAYERS["Via1"])
+    cell.shapes(via).insert(db.DBox(0.385, 1.405, 0.575, 1.595))
+    cell.shapes(via).insert(db.DBox(0.385, 5.405, 0.575, 5.595))
+    return layout, cell
+
+
+def test_pin_takes_the_metal_joined_through_via1():
+    layout, cell = with_vias(*small_cell())
+    text = lef.macro(layout, cell, {"A": "INPUT"})
+    block = pin_block(text, "A")
+    assert "RECT 0.400 1.000 0.560 2.000 ;" in block and "RECT 0.400 5.000 0.560 6.000 ;" in block
+    assert "LAYER Metal2 ;" in block and "RECT 0.380 1.200 0.580 5.800 ;" in block
+    obs = text[text.index("    OBS"):]
+    assert "LAYER Metal2 ;" not in obs and "RECT 0.400 5.000 0.560 6.000 ;" not in obs
+    assert "LAYER Via1 ;" in obs and "RECT 0.385 1.405 0.575 1.595 ;" in obs
+
+
+def test_metal2_without_a_via_stays_under_obs():
+    layout, cell = small_cell()
+    via = layout.layer(*tp.LAYERS["Via1"])
+    # A via at the far piece alone joins it to Metal2, but not to A
+    cell.shapes(via).insert(db.DBox(0.385, 5.405, 0.575, 5.595))
+    text = lef.macro(layout, cell, {"A": "INPUT"})
+    assert "LAYER Metal2 ;" not in pin_block(text, "A")
+    obs = text[text.index("    OBS"):]
+    assert "RECT 0.380 1.200 0.580 5.800 ;" in obs and "RECT 0.400 5.000 0.560 6.000 ;" in obs

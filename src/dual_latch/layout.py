@@ -297,5 +297,5 @@ class Builder:
             pins = lef.pin_regions(out.layout, out.cell)
         except ValueError as error:
             raise devices.GenerationError(str(error))
-        for region in pins.values():
-            out.cell.shapes(out.layer["Metal1.pin"]).insert(region)
+        for lower, _ in pins.values():
+            out.cell.shapes(out.layer["Metal1.pin"]).insert(lower)

@@ -20,16 +20,32 @@ def labels(layout, cell):
     return [(s.text.string, s.text.trans.disp) for s in cell.shapes(text_layer).each() if s.is_text()]
 
 
+def connected(start, metal1, via1, metal2):
+    """The Metal1 and Metal2 joined to start through Via1."""
+    lower, upper = start, db.Region()
+    while True:
+        vias = via1.interacting(lower) + via1.interacting(upper)
+        grown_upper = metal2.interacting(vias)
+        grown_lower = lower + metal1.interacting(vias)
+        if grown_upper.area() == upper.area() and grown_lower.merged().area() == lower.merged().area():
+            return lower.merged(), upper.merged()
+        lower, upper = grown_lower.merged(), grown_upper
+
+
 def pin_regions(layout, cell):
-    """Map each labelled net to the Metal1 polygons under its labels."""
-    metal = db.Region(cell.begin_shapes_rec(layout.find_layer(*tp.LAYERS["Metal1"]))).merged()
+    """Map each labelled net to its Metal1 and Metal2, found from the Metal1 under its labels through Via1."""
+    metal1 = layer_region(layout, cell, "Metal1")
+    metal2 = layer_region(layout, cell, "Metal2")
+    via1 = layer_region(layout, cell, "Via1")
     pins = {}
     for net, point in labels(layout, cell):
         probe = db.Region(db.Box(point, point).enlarged(1, 1))
-        touched = metal.interacting(probe)
+        touched = metal1.interacting(probe)
         if touched.is_empty():
             raise ValueError(f"{cell.name}: label {net} is on no Metal1")
-        pins[net] = pins.get(net, db.Region()) + touched
+        lower, upper = pins.get(net, (db.Region(), db.Region()))
+        found = connected(touched, metal1, via1, metal2)
+        pins[net] = ((lower + found[0]).merged(), (upper + found[1]).merged())
     return pins
 
 
@@ -67,16 +83,23 @@ def macro(layout, cell, directions):
             if net not in directions:
                 raise ValueError(f"{cell.name}: label {net} is no port")
             lines += [f"        DIRECTION {directions[net]} ;", "        USE SIGNAL ;"]
+        lower, upper = pins[net]
         lines += ["        PORT", "        LAYER Metal1 ;"]
-        lines += [rect_line(b, dbu) for b in rectangles(pins[net])]
+        lines += [rect_line(b, dbu) for b in rectangles(lower)]
+        if not upper.is_empty():
+            lines += ["        LAYER Metal2 ;"]
+            lines += [rect_line(b, dbu) for b in rectangles(upper)]
         lines += ["        END", f"    END {net}"]
 
-    metal1 = db.Region(cell.begin_shapes_rec(layout.find_layer(*tp.LAYERS["Metal1"]))).merged()
-    for region in pins.values():
-        metal1 -= region
+    metal1 = layer_region(layout, cell, "Metal1")
+    metal2 = layer_region(layout, cell, "Metal2")
+    for lower, upper in pins.values():
+        metal1 -= lower
+        metal2 -= upper
     lines += ["    OBS"]
-    for layer_name, region in (("Metal1", metal1),
-                               ("Metal2", layer_region(layout, cell, "Metal2"))):
+    # Via1 goes to OBS too, so that the router drops no via onto the cell's own
+    for layer_name, region in (("Metal1", metal1), ("Via1", layer_region(layout, cell, "Via1")),
+                               ("Metal2", metal2)):
         if region.is_empty():
             continue
         lines.append(f"        LAYER {layer_name} ;")
