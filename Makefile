@@ -5,6 +5,7 @@ BIN := $(VENV)/bin
 CELLS := DIV2S_X1 DIV2SR_X1
 CONFIG := signoff/dual-latch.toml
 SCHEMATIC_OUT := build/signoff/schematic
+SCHEMATIC_BENCHES := tog_div2s_x1 tog_div2sr_x1
 
 # Run a step and report its wall time
 define timed
@@ -37,13 +38,13 @@ crosscheck: char
 signoff: char block
 	$(call timed,PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $(CONFIG))
 
-# Simulate the toggle bench on the hand schematic at both corners. signoff sim
+# Simulate the toggle benches on the hand schematics at both corners. signoff sim
 # exits 1 whenever a row misses on the schematic, as the kit anchor rows do with
 # limits taken from extracted runs, so the step passes when every row has a value.
 schematic: cells
-	$(call timed,PATH="$(CURDIR)/$(BIN):$$PATH" signoff sim $(CONFIG) tog_div2s_x1 --schematic --out $(SCHEMATIC_OUT); \
+	$(call timed,PATH="$(CURDIR)/$(BIN):$$PATH" signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --out $(SCHEMATIC_OUT); \
 	  sim=$$?; if [ $$sim -gt 1 ]; then echo "schematic: signoff sim exited $$sim" >&2; false; \
-	  else $(BIN)/python -m dual_latch.schematic $(SCHEMATIC_OUT) tog_div2s_x1; fi)
+	  else $(BIN)/python -m dual_latch.schematic $(SCHEMATIC_OUT) $(SCHEMATIC_BENCHES); fi)
 
 pending:
 	@echo "signoff/pending:"

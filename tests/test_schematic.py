@@ -95,3 +95,27 @@ def test_main_fails_on_layout_values(project, capsys):
     values.write_text(values.read_text().replace(",schematic\n", ",layout\n"))
     status, captured = run_main(capsys)
     assert status == 1 and "from the layout netlist, not the schematic" in captured.err
+
+
+def test_main_checks_each_bench_named(project, capsys):
+    status = schematic.main(["build/signoff/schematic", BENCH, "period_div2s_x1"])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert captured.out.splitlines() == [
+        "schematic: 10 of 10 values of tog_div2s_x1 in build/signoff/schematic",
+        "schematic: 0 of 1 values of period_div2s_x1 in build/signoff/schematic"]
+    assert captured.err == "schematic: div2s_x1_min_period_tt has no value at tt\n"
+
+
+def test_main_fails_on_a_gap_in_the_first_bench(project, capsys):
+    values = project / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("div2s_x1_energy_ss,ss,29.4491,fJ,schematic\n", ""))
+    status = schematic.main(["build/signoff/schematic", BENCH, BENCH])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert captured.out.count("9 of 10 values") == 2
+
+
+def test_main_needs_a_bench(project, capsys):
+    assert schematic.main(["build/signoff/schematic"]) == 1
+    assert "usage" in capsys.readouterr().err

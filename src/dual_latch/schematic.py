@@ -25,18 +25,26 @@ def missing(folder, bench, specification=(results.LIMITS, results.CONFIG)):
 
 
 def main(argv=None):
-    folder, bench = argv if argv is not None else sys.argv[1:]
-    try:
-        places, gaps = missing(folder, bench)
-    except (OSError, ValueError) as error:
-        print(f"schematic: error: {error}", file=sys.stderr)
+    arguments = argv if argv is not None else sys.argv[1:]
+    if len(arguments) < 2:
+        print("schematic: usage: python -m dual_latch.schematic FOLDER BENCH...", file=sys.stderr)
         return 1
+    folder, benches = arguments[0], arguments[1:]
 
-    # Report each gap
-    for row, corner in gaps:
-        print(f"schematic: {row} has no value at {corner}", file=sys.stderr)
-    print(f"schematic: {len(places) - len(gaps)} of {len(places)} values of {bench} in {folder}", flush=True)
-    return 1 if gaps else 0
+    status = 0
+    for bench in benches:
+        try:
+            places, gaps = missing(folder, bench)
+        except (OSError, ValueError) as error:
+            print(f"schematic: error: {error}", file=sys.stderr)
+            return 1
+
+        # Report each gap
+        for row, corner in gaps:
+            print(f"schematic: {row} has no value at {corner}", file=sys.stderr)
+        print(f"schematic: {len(places) - len(gaps)} of {len(places)} values of {bench} in {folder}", flush=True)
+        status = status or (1 if gaps else 0)
+    return status
 
 
 if __name__ == "__main__":

@@ -52,7 +52,7 @@ rows (doc/cells.rst). The schematic is cells/DIV2S_X1.spice.
 | `make` | the main job: sets up `.venv`, generates and characterises every cell into build/, runs `signoff run signoff/dual-latch.toml` and `make schematic`, then prints signoff/pending |
 | `make test` | the tests: unit tests, every cell generated from source, `dl char`, the cross-check of the figures that signoff does not simulate, `make block`, `signoff run` whole, `make schematic`, and the pending list |
 | `make block` | places and routes the test block fbdiv with OpenROAD-flow-scripts and writes build/block/6_final.odb and 6_final.gds (doc/block.rst). It runs the flow's steps one by one with their output in build/block/flow.log, and prints one line a step with its time (`block: route took N s`). A failing step is named with the log, and the target fails |
-| `make schematic` | runs `signoff sim signoff/dual-latch.toml tog_div2s_x1 --schematic --out build/signoff/schematic`, which simulates the toggle bench on the hand schematic cells/DIV2S_X1.spice and the kit's netlists at tt and ss, about 5 minutes with the two corners side by side. signoff sim exits 1 when a row misses on the schematic, so the target passes when build/signoff/schematic/spec/values.csv holds a value for each row of the bench at each of its corners, and fails otherwise. `dl sheet` reads these values |
+| `make schematic` | runs `signoff sim signoff/dual-latch.toml tog_div2s_x1 tog_div2sr_x1 --schematic --out build/signoff/schematic`, which simulates the toggle benches on the hand schematics (cells/CELL.spice) and the kit's netlists at tt and ss, about 5 minutes on 2 cores. signoff sim exits 1 when a row misses on the schematic, so the target passes when build/signoff/schematic/spec/values.csv holds a value for each row of each bench at each of its corners, and fails otherwise. `dl sheet` reads these values |
 
 CI runs `bash .ci/run`, which checks that the tools are there and calls `make test`.
 `make views` copies the built LEF, Liberty and Verilog to lef/, lib/ and cells/ for
