@@ -1,5 +1,7 @@
 """LEF writer"""
 
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -105,3 +107,57 @@ def test_metal2_without_a_via_stays_under_obs():
     assert "LAYER Metal2 ;" not in pin_block(text, "A")
     obs = text[text.index("    OBS"):]
     assert "RECT 0.380 1.200 0.580 5.800 ;" in obs and "RECT 0.400 5.000 0.560 6.000 ;" in obs
+
+
+GRID_LEF = """MACRO TINY
+    PIN A
+        DIRECTION INPUT ;
+        PORT
+        LAYER Metal1 ;
+        RECT 0.400 1.200 0.560 1.700 ;
+        RECT 0.950 0.800 1.100 0.900 ;
+        LAYER Metal2 ;
+        RECT 0.000 0.000 4.000 4.000 ;
+        END
+    END A
+END TINY
+"""
+
+
+def test_pin_rectangles_take_one_layer():
+    assert lef.pin_rectangles(GRID_LEF, "A") == [(0.4, 1.2, 0.56, 1.7), (0.95, 0.8, 1.1, 0.9)]
+
+
+def test_pin_rectangles_refuse_a_missing_pin():
+    with pytest.raises(ValueError, match="no pin B"):
+        lef.pin_rectangles(GRID_LEF, "B")
+
+
+def test_pin_rectangles_refuse_a_garbled_rect():
+    with pytest.raises(ValueError, match="unparsed"):
+        lef.pin_rectangles(GRID_LEF.replace("RECT 0.950 0.800 1.100 0.900", "RECT 0.950 0.800 1.100"), "A")
+
+
+def test_grid_crossings_count_points_on_the_metal():
+    # x = 0.48 and y = 1.26, 1.68 on the first box; x = 0.96, y = 0.84 on the second
+    assert lef.grid_crossings(lef.pin_rectangles(GRID_LEF, "A")) == [(0.48, 1.26), (0.48, 1.68), (0.96, 0.84)]
+
+
+def test_grid_crossings_just_past_each_edge():
+    assert lef.grid_crossings([(0.481, 1.0, 0.6, 1.3)]) == []
+    assert lef.grid_crossings([(0.3, 1.0, 0.479, 1.3)]) == []
+    assert lef.grid_crossings([(0.3, 1.261, 0.6, 1.6)]) == []
+    assert lef.grid_crossings([(0.3, 1.0, 0.6, 1.259)]) == []
+    assert lef.grid_crossings([(0.48, 1.26, 0.6, 1.3)]) == [(0.48, 1.26)]
+
+
+@pytest.mark.parametrize("path", sorted(Path(__file__).parent.parent.glob("lef/DIV*.lef")), ids=lambda p: p.stem)
+def test_committed_signal_pins_cover_two_crossings(path):
+    text = path.read_text()
+    pins = [line.split()[1] for line in text.splitlines() if line.strip().startswith("PIN ")]
+    signals = [pin for pin in pins if pin not in ("VDD", "VSS")]
+    assert signals
+    for pin in signals:
+        points = lef.grid_crossings(lef.pin_rectangles(text, pin))
+        print(f"{path.stem} {pin}: {len(points)} crossings in Metal1 {points}")
+        assert len(points) >= 2, f"{path.stem} pin {pin} covers {len(points)} grid crossings in Metal1"

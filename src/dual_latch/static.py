@@ -29,6 +29,10 @@ CLK_X = 1.42
 CLK_LOWER_X = 1.22
 CLKB_X = 2.21
 
+# A pin's column widens this far to reach the nearest vertical track
+PIN_SHIFT = 0.03
+LAND_REACH = ((N_LAND_Y - 0.07, N_LAND_Y + 0.07), (P_LAND_Y - 0.13, P_LAND_Y + 0.11))
+
 # A via pad that holds Metal1's least area on its own
 TALL_PAD = (0.21, 0.45)
 
@@ -49,6 +53,12 @@ WIDTHS = {
 
 def column(index):
     return round(FIRST + PITCH * index, 3)
+
+
+def widen_lands(cell, row, x):
+    """Metal1 at x over both lands of a column, clear of the pads in the gap."""
+    for low, high in LAND_REACH:
+        cell.metal1(row, [(x, low), (x, high)])
 
 
 def pair(names, role, nets, gates):
@@ -171,6 +181,7 @@ def draw_upper(cell):
     keeper_data = x(3) + BESIDE_SUPPLY
     for y in (N_LAND_Y, P_LAND_Y):
         cell.via(row, x(0), y)
+    widen_lands(cell, row, x(0) + PIN_SHIFT)
     cell.join(row, "XN8", "XP8")
     cell.gate(row, "XP8", [(x(3), BAND_IN), (keeper_data, BAND_IN)], pad=True)
     cell.metal1(row, [(x(0), P_LAND_Y), (x(0), BAND_IN), (keeper_data, BAND_IN)])
@@ -292,6 +303,9 @@ def draw_lower_reset(cell):
     cell.gate(row, "XP1", [(x(1), BAND_IN), (inverter, BAND_IN)], pad=True)
     cell.metal1(row, [(inverter, BAND_IN), (x(5), BAND_IN)])
 
+    # Widen Q_N's lands onto the x = 1.44 track, so that its pin covers the grid
+    widen_lands(cell, row, x(4) - PIN_SHIFT)
+
     # Bring Q down to the Q_N inverter's gate in the gap
     cell.gate(row, "XP10", [(x(3), GAP_Y), (RESET_Q_PAD, GAP_Y)], pad=True)
     cell.via(row, RESET_Q_PAD, GAP_Y, metal1=TALL_PAD)
@@ -320,6 +334,7 @@ def draw_upper_reset(cell):
     # Link Q through the gap, and take it past the VSS column to the keeper's data gate
     keeper_data = x(3) + BESIDE_SUPPLY
     cell.metal1(row, [(x(0), N_LAND_Y), (x(0), P_LAND_Y), (x(0), BAND_IN), (keeper_data, BAND_IN)])
+    widen_lands(cell, row, x(0) + PIN_SHIFT)
     cell.join(row, "XN8", "XP8")
     cell.gate(row, "XP8", [(x(3), BAND_IN), (keeper_data, BAND_IN)], pad=True)
     cell.via(row, RESET_Q_X, BAND_IN)
