@@ -10,6 +10,13 @@ tog_div2t_x1 DIV2T_X1 toggle and clock-stop bench
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
 
+* Tighten reltol, because after a rising edge X cuts off B's discharge, and the
+* level B is left at (about 0.05 V at ss) moves by 0.1 V with reltol 1e-3 and the
+* stop time with it. Keep abstol at 1e-13 and allow 100 Newton iterations a time
+* point, since abstol=1e-14 or the default 10 iterations stalled the time step at
+* the kit inverter's output on some clock edges.
+.option method=gear reltol=1e-4 abstol=1e-13 itl4=100
+
 * DIV2T_X1: kit inverter into CLK, an identical stage and 2 fF on Q
 vclock_drive in_drive 0 pulse(0 {vdd} 0 {edge} {edge} {period_drive/2-edge} {period_drive})
 vdriver_drive vdd_driver_drive 0 {vdd}
@@ -22,28 +29,27 @@ xdut clk_drive q_drive q_n_drive vdd_drive 0 DIV2T_X1
 xload_drive q_drive q_load_drive q_n_load_drive vdd_load_drive 0 DIV2T_X1
 cload_drive q_drive 0 2f
 
-* Clock stops: the same drive and load, clocked at 50 MHz. The clock stops after
-* rising edge pre, in its high phase (high=1) or its low phase (high=0), for hold
-* longer than the phase's own half period, and then runs on.
-.param hold_period=20n hold_edge=1n pre=4 high=0 hold=1n
+* Clock stops: the same load, clocked at 50 MHz with 100 ps edges. The clock stops
+* after rising edge pre, in its high phase (high=1) or its low phase (high=0), for
+* hold longer than the phase's own half period, and then runs on. The clock comes
+* from an ideal source, since a kit inverter in its place stalled the time step at
+* its output on some edges after long stops.
+.param hold_period=20n hold_edge=0.1n pre=4 high=0 hold=1n
 .csparam stop_period={hold_period}
-.option method=gear reltol=1e-4 abstol=1e-14
 .func rise(k) {k*hold_period-hold_period/2+hold*max(0,min(1,k-pre))}
 .func fall(k) {k*hold_period+hold*max(0,min(1,k-pre+high))}
-vclock_hold in_hold 0 pwl(0 {vdd} {rise(1)-hold_edge/2} {vdd} {rise(1)+hold_edge/2} 0 {fall(1)-hold_edge/2} 0 {fall(1)+hold_edge/2} {vdd}
-+ {rise(2)-hold_edge/2} {vdd} {rise(2)+hold_edge/2} 0 {fall(2)-hold_edge/2} 0 {fall(2)+hold_edge/2} {vdd}
-+ {rise(3)-hold_edge/2} {vdd} {rise(3)+hold_edge/2} 0 {fall(3)-hold_edge/2} 0 {fall(3)+hold_edge/2} {vdd}
-+ {rise(4)-hold_edge/2} {vdd} {rise(4)+hold_edge/2} 0 {fall(4)-hold_edge/2} 0 {fall(4)+hold_edge/2} {vdd}
-+ {rise(5)-hold_edge/2} {vdd} {rise(5)+hold_edge/2} 0 {fall(5)-hold_edge/2} 0 {fall(5)+hold_edge/2} {vdd}
-+ {rise(6)-hold_edge/2} {vdd} {rise(6)+hold_edge/2} 0 {fall(6)-hold_edge/2} 0 {fall(6)+hold_edge/2} {vdd}
-+ {rise(7)-hold_edge/2} {vdd} {rise(7)+hold_edge/2} 0 {fall(7)-hold_edge/2} 0 {fall(7)+hold_edge/2} {vdd}
-+ {rise(8)-hold_edge/2} {vdd} {rise(8)+hold_edge/2} 0 {fall(8)-hold_edge/2} 0 {fall(8)+hold_edge/2} {vdd}
-+ {rise(9)-hold_edge/2} {vdd} {rise(9)+hold_edge/2} 0 {fall(9)-hold_edge/2} 0 {fall(9)+hold_edge/2} {vdd}
-+ {rise(10)-hold_edge/2} {vdd} {rise(10)+hold_edge/2} 0 {fall(10)-hold_edge/2} 0 {fall(10)+hold_edge/2} {vdd})
-vdriver_hold vdd_driver_hold 0 {vdd}
+vclock_hold clk_hold 0 pwl(0 0 {rise(1)-hold_edge/2} 0 {rise(1)+hold_edge/2} {vdd} {fall(1)-hold_edge/2} {vdd} {fall(1)+hold_edge/2} 0
++ {rise(2)-hold_edge/2} 0 {rise(2)+hold_edge/2} {vdd} {fall(2)-hold_edge/2} {vdd} {fall(2)+hold_edge/2} 0
++ {rise(3)-hold_edge/2} 0 {rise(3)+hold_edge/2} {vdd} {fall(3)-hold_edge/2} {vdd} {fall(3)+hold_edge/2} 0
++ {rise(4)-hold_edge/2} 0 {rise(4)+hold_edge/2} {vdd} {fall(4)-hold_edge/2} {vdd} {fall(4)+hold_edge/2} 0
++ {rise(5)-hold_edge/2} 0 {rise(5)+hold_edge/2} {vdd} {fall(5)-hold_edge/2} {vdd} {fall(5)+hold_edge/2} 0
++ {rise(6)-hold_edge/2} 0 {rise(6)+hold_edge/2} {vdd} {fall(6)-hold_edge/2} {vdd} {fall(6)+hold_edge/2} 0
++ {rise(7)-hold_edge/2} 0 {rise(7)+hold_edge/2} {vdd} {fall(7)-hold_edge/2} {vdd} {fall(7)+hold_edge/2} 0
++ {rise(8)-hold_edge/2} 0 {rise(8)+hold_edge/2} {vdd} {fall(8)-hold_edge/2} {vdd} {fall(8)+hold_edge/2} 0
++ {rise(9)-hold_edge/2} 0 {rise(9)+hold_edge/2} {vdd} {fall(9)-hold_edge/2} {vdd} {fall(9)+hold_edge/2} 0
++ {rise(10)-hold_edge/2} 0 {rise(10)+hold_edge/2} {vdd} {fall(10)-hold_edge/2} {vdd} {fall(10)+hold_edge/2} 0)
 vdut_hold vdd_hold 0 {vdd}
 vload_hold vdd_load_hold 0 {vdd}
-xdriver_hold clk_hold in_hold vdd_driver_hold 0 sg13g2_inv_1
 xhold clk_hold q_hold q_n_hold vdd_hold 0 DIV2T_X1
 xload_hold q_hold q_load_hold q_n_load_hold vdd_load_hold 0 DIV2T_X1
 cload_hold q_hold 0 2f
@@ -226,6 +232,7 @@ wrdata tog_drive_energy.txt clock output supply dut driver reference
 * unpowered from here on, because its own cells, left clocked or not, would lose
 * their dynamic nodes during the long stops and stall the time step.
 alterparam period_drive=1
+setplot const
 set levels = ( low high )
 set phases = ( 0 1 )
 let stop_steps = 10
@@ -242,7 +249,7 @@ let ok = 0
 let moment = 0
 let expected = 0
 let before = 0
-let level = 0
+let threshold = 0
 let edge_count = 0
 let q_start = 0
 let q_end = 0
@@ -273,6 +280,8 @@ foreach level 1 2
       alter vreference_drive 0
       alter vdut_drive 0
       alter vload_drive 0
+      * Let the step grow with the stop, and keep it to 1/4000 of it so that the
+      * edges after the stop still get breakpoints of their own
       let stop = (before + 6)*tp + mid
       let step = mid/4000
       if step lt 0.1n
@@ -281,8 +290,9 @@ foreach level 1 2
       tran 1n $&stop 0 $&step
 
       * Q before the stop, where the edge that restarts the clock has gone 10% of
-      * its way, and at the falling edge after each of the next four rising edges. Times after a long stop are
-      * taken at clock edges, since a time given as a number keeps only 6 digits.
+      * its way, and at the falling edge after each of the next four rising edges.
+      * Times after a long stop are taken at clock edges, since a time given as a
+      * number keeps only 6 digits.
       let moment = before*tp - tp/8
       let q_start = -1
       meas tran q_start find v(q_hold) at=$&moment
@@ -290,12 +300,12 @@ foreach level 1 2
       let ok = abs(q_start - state*vsupply) lt 0.1*vsupply
       let q_end = -1
       if stopped_high
-        let level = 0.9*vsupply
-        meas tran q_end find v(q_hold) when v(clk_hold)=$&level fall=$&before
+        let threshold = 0.9*vsupply
+        meas tran q_end find v(q_hold) when v(clk_hold)=$&threshold fall=$&before
       else
-        let level = 0.1*vsupply
+        let threshold = 0.1*vsupply
         let count = before + 1
-        meas tran q_end find v(q_hold) when v(clk_hold)=$&level rise=$&count
+        meas tran q_end find v(q_hold) when v(clk_hold)=$&threshold rise=$&count
       end
       if abs(q_end - state*vsupply) ge 0.1*vsupply
         let ok = 0

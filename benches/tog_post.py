@@ -116,6 +116,9 @@ def energy_per_cycle(columns):
 
 DECK_LINE = re.compile(rf"^tog: (\w+) (fmax_ghz|energy_fj) ({NUMBER})\s*$")
 BOTTOM_LINE = re.compile(rf"^tog: (\w+) does not divide at its bracket bottom ({NUMBER}) GHz\s*$")
+HOLD_LINE = re.compile(rf"^tog: (\w+) hold clk_(low|high) q_(low|high) top ([01]) holds_s ({NUMBER})\s*$")
+LOST_LINE = re.compile(rf"^tog: (\w+) hold clk_(low|high) q_(low|high) loses the shortest stop ({NUMBER}) s\s*$")
+STOPS = [(clock, output) for clock in ("low", "high") for output in ("low", "high")]
 
 
 def deck_results(folder):
@@ -130,6 +133,15 @@ def deck_results(folder):
             results.setdefault(match[1], {})[match[2]] = float(match[3])
         elif match := BOTTOM_LINE.match(line):
             results.setdefault(match[1], {})["bottom_ghz"] = float(match[2])
+        elif match := HOLD_LINE.match(line) or LOST_LINE.match(line):
+            stops = results.setdefault(match[1], {}).setdefault("stops", {})
+            stop = (match[2], match[3])
+            if stop in stops:
+                raise PostError(f"run.log reports the stop with CLK {stop[0]} and Q {stop[1]} twice for {match[1]}")
+            if match.re is HOLD_LINE:
+                stops[stop] = {"held": True, "top": match[4] == "1", "seconds": float(match[5])}
+            else:
+                stops[stop] = {"held": False, "seconds": float(match[4])}
     return results
 
 
@@ -183,24 +195,55 @@ def energy_figures(folder, setup, result):
     return {"energy_fj": deck, "energy_check_pct": (deck - energy * 1e15) / (energy * 1e15) * 100}
 
 
-def figures(folder, setup, results):
+def fmin_figures(setup, result):
+    """1 / (2 t_hold) in MHz, t_hold the shortest of the four stops' longest held stops; none where a stop loses its state at once."""
+    stops = result.get("stops", {})
+    if missing := [stop for stop in STOPS if stop not in stops]:
+        names = ", ".join(f"CLK {clock} and Q {output}" for clock, output in missing)
+        raise PostError(f"run.log reports no clock stop with {names} for {setup}")
+    for (clock, output), stop in stops.items():
+        if stop["held"]:
+            bound = "at least " if stop["top"] else ""
+            note(f"{setup} holds its state for {bound}{stop['seconds'] * 1e6:.4g} us with CLK {clock} and Q {output}")
+        else:
+            note(f"{setup} loses its state with CLK {clock} and Q {output} even in a stop of {stop['seconds'] * 1e9:.3g} ns")
+    if not all(stop["held"] for stop in stops.values()):
+        note(f"{setup} has no fmin")
+        return {}
+    if any(stop["seconds"] <= 0 for stop in stops.values()):
+        raise PostError(f"run.log reports a stop time that is not positive for {setup}")
+    clock, output = min(STOPS, key=lambda stop: stops[stop]["seconds"])
+    shortest = stops[(clock, output)]
+    if shortest["top"]:
+        note(f"{setup} holds every stop to the top of the search, so fmin is at most the figure given")
+    note(f"{setup} holds least with CLK {clock} and Q {output}, {shortest['seconds'] * 1e6:.4g} us")
+    return {"fmin_mhz": 1 / (2 * shortest["seconds"]) * 1e-6}
+
+
+def figures(folder, setup, results, fmin=False):
     prefix = "" if setup == "drive" else f"{setup}_"
     result = results.get(setup, {})
     found = rate_figures(folder, setup, result) | energy_figures(folder, setup, result)
+    if fmin:
+        found |= fmin_figures(setup, result)
     return {prefix + name: value for name, value in found.items()}
 
 
 def main(argv):
-    if not argv:
-        sys.exit("tog_post: name the setups, such as drive kit kit_anchor")
+    fmin = "--fmin" in argv
+    setups = [word for word in argv if word != "--fmin"]
+    if not setups:
+        sys.exit("tog_post: name the setups, such as drive kit kit_anchor, and --fmin for the clock stops")
+    if unknown := [word for word in setups if word.startswith("-")]:
+        sys.exit(f"tog_post: unknown option {unknown[0]}")
     if "SIGNOFF_DIR" not in os.environ:
         sys.exit("tog_post: SIGNOFF_DIR is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
     found = {}
     try:
         results = deck_results(folder)
-        for setup in argv:
-            found |= figures(folder, setup, results)
+        for setup in setups:
+            found |= figures(folder, setup, results, fmin)
     except PostError as error:
         sys.exit(f"tog_post: {error}")
     for name, value in found.items():
