@@ -172,12 +172,14 @@ def draw_div2t_x1(cell):
     cell.metal2(A_LINE, row_y("lower", RAIL_OUT), row_y("upper", GAP_Y))
 
 
-# Leakage states in Liberty's terms, with the nets each holds. The first term is CLK.
+# Leakage states in Liberty's terms, with the nets each starts from. The first
+# term is CLK. Only the two states that a stopped clock keeps for good are listed,
+# because a DC operating point settles the floating node of the other two (X low
+# with CLK low, B low with CLK high) into the listed state of the same CLK level.
+# With CLK high, B settles near half the supply and P4 and N5 conduct.
 LEAKAGE_STATES = {
     "!CLK&!Q&Q_N": {"X": "vdd", "A": "0", "B": "vdd", "Q": "0", "Q_N": "vdd"},
     "CLK&Q&!Q_N": {"X": "0", "A": "0", "B": "vdd", "Q": "vdd", "Q_N": "0"},
-    "!CLK&Q&!Q_N": {"X": "0", "A": "vdd", "B": "vdd", "Q": "vdd", "Q_N": "0"},
-    "CLK&!Q&Q_N": {"X": "vdd", "A": "0", "B": "0", "Q": "0", "Q_N": "vdd"},
 }
 
 
