@@ -14,11 +14,14 @@ UPPER_FIRST = 0.285
 # Metal2 lines across the VDD rail, left to right
 X_LINE = 1.80
 CLK_LINE = 2.40
-A_LINE = 2.95
+A_LINE = 3.10
 
 # CLK reaches XN4's pad beside the VSS rail and steps up to the band-side track
 # short of the VSS column, since XN4 is too wide for a pad beside its band
 CLK_STEP = 1.25
+
+# A's via pads stand upright, clear of the cell's side
+EDGE_PAD = (0.21, 0.29)
 
 # X's pad in the upper gap reaches right for Metal1's least area
 X_PAD_REACH = 0.10
@@ -116,10 +119,10 @@ def draw_lower(cell):
     cell.metal1(row, [(x(1), RAIL_OUT), (CLK_STEP, RAIL_OUT), (CLK_STEP, BAND_OUT), (CLK_LINE, BAND_OUT)])
     cell.via(row, CLK_LINE, BAND_OUT)
 
-    # Gate the second stage from A's line
-    cell.gate(row, "XN2", [(x(7), RAIL_OUT)], pad=True)
-    cell.metal1(row, [(x(7), RAIL_OUT), (A_LINE, RAIL_OUT)])
-    cell.via(row, A_LINE, RAIL_OUT)
+    # Gate the second stage from A's line, up past the PMOS strip's end
+    cell.gate(row, "XN2", [(x(7), RAIL_IN)], pad=True)
+    cell.metal1(row, [(x(7), RAIL_IN), (A_LINE, RAIL_IN)], RAIL_TRACK)
+    cell.via(row, A_LINE, RAIL_IN)
 
     cell.label("CLK", row, (CLK_STEP + x(5)) / 2, BAND_OUT)
 
@@ -153,7 +156,7 @@ def draw_upper(cell):
 
     # Link A through the gap to its line
     cell.metal1(row, [(x(7), N_LAND_Y), (x(7), GAP_Y), (x(9), GAP_Y), (x(9), P_LAND_Y)])
-    cell.via(row, A_LINE, GAP_Y)
+    cell.via(row, A_LINE, GAP_Y, metal1=EDGE_PAD)
 
     # Clock XP2 from beside the VDD rail
     cell.gate(row, "XP2", [(x(8), RAIL_IN)], pad=True)
@@ -169,7 +172,7 @@ def draw_div2t_x1(cell):
     draw_upper(cell)
     cell.metal2(X_LINE, row_y("lower", P_LAND_Y), row_y("upper", GAP_Y))
     cell.metal2(CLK_LINE, row_y("lower", BAND_OUT), row_y("upper", RAIL_IN))
-    cell.metal2(A_LINE, row_y("lower", RAIL_OUT), row_y("upper", GAP_Y))
+    cell.metal2(A_LINE, row_y("lower", RAIL_IN), row_y("upper", GAP_Y))
 
 
 # Leakage states in Liberty's terms, with the nets each holds. The first term is CLK.
