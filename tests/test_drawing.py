@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from dual_latch import devices, template as tp
+from dual_latch import devices, template as tp, tspc
 from dual_latch.generate import plan_for
 from dual_latch.layout import LAND, N_TOP, P_BOTTOM, Builder
 
@@ -19,14 +19,27 @@ LATCHES = {
         "first": ("XN2", "XP2", "XN3", "XP3", "XN4", "XP4", "XN5", "XP5", "XN11", "XP11"),
         "second": ("XN6", "XP6", "XN7", "XP7", "XN8", "XP8", "XN9", "XP9", "XN12", "XP12"),
     },
+    "DIV2T_X1": {
+        "first": ("XN1", "XP1", "XP2"),
+        "second and third": ("XN2", "XN3", "XP3", "XN4", "XN5", "XP4"),
+    },
+}
+
+# Devices outside the latches: clock inverters and output inverters
+OUTSIDE = {
+    "DIV2S_X1": {"XN1", "XP1", "XN10", "XP10"},
+    "DIV2SR_X1": {"XN1", "XP1", "XN10", "XP10"},
+    "DIV2T_X1": {"XN6", "XP6", "XN7", "XP7"},
 }
 
 # DIV2S_X1's upper row holds the second latch and, after a break, the clock
 # inverter. DIV2SR_X1 has its clock inverter in the lower row, and the upper PMOS
 # breaks where the keeper's CLKB gate passes between its two P8 columns.
+# DIV2T_X1's upper row breaks after the Q_N inverter.
 STRIPS = {
     "DIV2S_X1": {("lower", "n"): 1, ("lower", "p"): 1, ("upper", "n"): 2, ("upper", "p"): 2},
     "DIV2SR_X1": {("lower", "n"): 1, ("lower", "p"): 1, ("upper", "n"): 1, ("upper", "p"): 2},
+    "DIV2T_X1": {("lower", "n"): 1, ("lower", "p"): 1, ("upper", "n"): 2, ("upper", "p"): 2},
 }
 
 
@@ -49,6 +62,11 @@ def drawn(request, tmp_path_factory):
 @pytest.fixture(scope="module")
 def drawn_div2s(tmp_path_factory):
     return draw("DIV2S_X1", tmp_path_factory.mktemp("drawing"))
+
+
+@pytest.fixture(scope="module")
+def drawn_div2t(tmp_path_factory):
+    return draw("DIV2T_X1", tmp_path_factory.mktemp("drawing"))
 
 
 def region(cell, name):
@@ -146,9 +164,9 @@ def test_diffusion_strips(drawn):
 
 def test_every_device_in_a_latch_or_named_outside(drawn):
     plan, _, _ = drawn
-    outside = {"XN1", "XP1", "XN10", "XP10"}
     in_latches = {name for names in LATCHES[plan.name].values() for name in names}
-    assert in_latches | outside == {device.name for device in plan.devices}
+    assert in_latches | OUTSIDE[plan.name] == {device.name for device in plan.devices}
+    assert not in_latches & OUTSIDE[plan.name]
 
 
 def test_rules_catch_a_bad_drawing(drawn_div2s):
@@ -171,3 +189,21 @@ def test_rules_catch_a_bad_drawing(drawn_div2s):
     assert len(metal2_within_a_row(bad)) == 1
     assert len(channels_off_edge(bad)) >= 1
     assert strips(bad) != STRIPS[plan.name]
+
+
+def test_div2t_crosses_rows_on_three_lines(drawn_div2t):
+    _, _, cell = drawn_div2t
+    lines = sorted(round(b.center().x, 3) for b in dboxes(cell, region(cell, "Metal2")))
+    print(f"DIV2T_X1: Metal2 lines at {lines}")
+    assert lines == sorted([tspc.X_LINE, tspc.CLK_LINE, tspc.A_LINE])
+
+
+def test_div2t_keeps_a_away_from_the_clock(drawn_div2t):
+    # A falls during CLK's rising edge in one state only, so its coupling to CLK
+    # makes the load stage's clock pin state-dependent
+    _, _, cell = drawn_div2t
+    lines = {round(b.center().x, 3): b for b in dboxes(cell, region(cell, "Metal2"))}
+    clock, a = lines[tspc.CLK_LINE], lines[tspc.A_LINE]
+    print(f"DIV2T_X1: CLK line {clock}, A line {a}")
+    assert a.left - clock.right >= 0.5
+    assert min(clock.top, a.top) - max(clock.bottom, a.bottom) < 1.5

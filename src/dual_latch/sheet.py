@@ -12,6 +12,10 @@ FUNCTIONS = {
     "DIV2SR_X1": "Q toggles on each rising edge of CLK while RESET_B is high, so Q and Q_N run at "
                  "half the clock rate. RESET_B low clears the cell to state 0 (Q low, Q_N high) "
                  "whatever CLK does, and the state holds while CLK runs.",
+    "DIV2T_X1": "Q toggles on each rising edge of CLK, so Q and Q_N run at half the clock "
+                "rate. The cell is dynamic and keeps its state only while CLK runs above its "
+                "lowest rate. It has no reset and powers up in either state. The Verilog "
+                "model and Liberty take state 0.",
 }
 KIT_CELL = "sg13g2_dfrbp_1 as a toggle"
 NO_RESULTS = "no signoff results in {run}: run `make` or `signoff run signoff/dual-latch.toml` first"

@@ -17,8 +17,11 @@ CLK_LINE = 2.40
 A_LINE = 3.10
 
 # CLK reaches XN4's pad beside the VSS rail and steps up to the band-side track
-# short of the VSS column, since XN4 is too wide for a pad beside its band
+# short of the VSS column, since XN4 is too wide for a pad beside its band. XN3's
+# pad hangs below that track, clear of XN3's Activ and diagonally clear of the
+# VSS column's Metal1, and CLK's via sits beside it.
 CLK_STEP = 1.25
+CLK_PAD_Y = 0.82
 
 # A's via pads stand upright, clear of the cell's side
 EDGE_PAD = (0.21, 0.29)
@@ -27,13 +30,13 @@ EDGE_PAD = (0.21, 0.29)
 X_PAD_REACH = 0.10
 
 WIDTHS = {
-    "first_p": 0.30,
-    "first_n": 0.15,
+    "first_p": 0.50,
+    "first_n": 0.22,
     "second_p": 0.30,
-    "second_n": 0.30,
+    "second_n": 0.40,
     "third_p": 0.50,
     "third_n": 0.40,
-    "driver": (0.40, 0.55),
+    "driver": (0.50, 0.70),
     "inverter": (0.22, 0.30),
 }
 
@@ -114,10 +117,11 @@ def draw_lower(cell):
     # Clock the second stage through the gap and XN4 from beside the rail
     cell.join(row, "XN3", "XP3")
     clk_pad = x(5) + BESIDE_SUPPLY
-    cell.gate(row, "XN3", [(x(5), BAND_OUT), (clk_pad, BAND_OUT)], pad=True)
+    cell.gate(row, "XN3", [(x(5), CLK_PAD_Y), (clk_pad, CLK_PAD_Y)], pad=True)
     cell.gate(row, "XN4", [(x(1), RAIL_OUT)], pad=True)
     cell.metal1(row, [(x(1), RAIL_OUT), (CLK_STEP, RAIL_OUT), (CLK_STEP, BAND_OUT), (CLK_LINE, BAND_OUT)])
-    cell.via(row, CLK_LINE, BAND_OUT)
+    cell.metal1(row, [(clk_pad, CLK_PAD_Y), (CLK_LINE, CLK_PAD_Y)])
+    cell.via(row, CLK_LINE, CLK_PAD_Y)
 
     # Gate the second stage from A's line, up past the PMOS strip's end
     cell.gate(row, "XN2", [(x(7), RAIL_IN)], pad=True)
@@ -171,7 +175,7 @@ def draw_div2t_x1(cell):
     draw_lower(cell)
     draw_upper(cell)
     cell.metal2(X_LINE, row_y("lower", P_LAND_Y), row_y("upper", GAP_Y))
-    cell.metal2(CLK_LINE, row_y("lower", BAND_OUT), row_y("upper", RAIL_IN))
+    cell.metal2(CLK_LINE, row_y("lower", CLK_PAD_Y), row_y("upper", RAIL_IN))
     cell.metal2(A_LINE, row_y("lower", RAIL_IN), row_y("upper", GAP_Y))
 
 
