@@ -668,3 +668,260 @@ clock lines. The widest trial gained one more step at ss and none at tt, for
 rate row and 20% below the ss one. By these trials, sizing within the energy rows
 does not close that gap. As for DIV2S_X1, the rate rows need less wiring on the
 clock nets or a latch with less clock load.
+
+DIV2T_X1
+--------
+
+DIV2T_X1 is the true single-phase clock divide-by-2 of the library, the
+nine-transistor divider of Yuan and Svensson: three dynamic stages in a loop,
+all clocked by CLK alone, with an inverter from the third stage's node X to Q
+and a second inverter from Q to Q_N. Q toggles on each rising edge of CLK. The
+cell has no clock inverter, so CLK drives four gates and no inner clock net. It
+is dynamic and keeps its state only while CLK runs above its lowest rate. It has
+no reset and powers up in either state, and its Verilog model and Liberty take
+state 0. ``dl sheet DIV2T_X1`` prints its datasheet.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - Clock. Q changes after each rising edge.
+   * - Q
+     - output
+     - CLK divided by 2, the inverse of X
+   * - Q_N
+     - output
+     - Complement of Q
+   * - VDD, VSS
+     - supply
+     - VSS on the outer rails, VDD on the middle rail
+
+While CLK is low, the first stage drives A to the inverse of X, the second stage
+precharges B high, and the third stage holds X, because XN4 is off and B keeps
+XP4 off. When CLK rises, XP2 shuts and holds A, B falls through XN2 and XN3 if A
+is high, and the third stage drives X to the inverse of B. X, and with it Q,
+therefore changes once at each rising edge. While CLK is high, B holds its level
+and A can only fall. The schematic is cells/DIV2T_X1.spice.
+
+.. list-table:: Devices (cells/DIV2T_X1.spice)
+   :header-rows: 1
+
+   * - Devices
+     - Function
+     - NMOS / PMOS width (um)
+   * - XN1, XP1, XP2
+     - first stage, X to A while CLK is low (XP2 clocked, in series with XP1)
+     - 0.22 / 0.50
+   * - XN2, XN3, XP3
+     - second stage, A to B while CLK is high (XN3 clocked, XP3 the precharge)
+     - 0.40 / 0.30
+   * - XN4, XN5, XP4
+     - third stage, B to X while CLK is high (XN4 clocked)
+     - 0.40 / 0.50
+   * - XN6, XP6
+     - Q driver, X to Q
+     - 0.50 / 0.70
+   * - XN7, XP7
+     - Q_N inverter, Q to Q_N
+     - 0.22 / 0.30
+
+All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um, one finger each.
+XN4 sits next to X and XN5 next to VSS, so that N4 is held at VSS rather than
+shared with X while X is held.
+
+Layout
+~~~~~~
+
+The cell is 7 sites wide (3.36 um by 7.56 um, 25.4 um2) on the double-height
+template described in Cell template, and is drawn by the same compact rules as
+DIV2S_X1. The lower row holds the second and third stages, whose four NMOS form
+one diffusion strip of nine columns. The upper row holds the first stage, the Q driver and the Q_N
+inverter, with a diffusion break after the Q_N inverter. The first stage sits in
+the upper row beside the Q driver because both are gated by X.
+
+.. list-table:: Rows, left to right (columns 0.285 um apart, the upper row's break 0.51 um)
+   :header-rows: 1
+
+   * - Row
+     - Diffusion columns and gates
+   * - lower, NMOS
+     - X, XN4, N4, XN5, VSS, XN3, N2, XN2, B, from x = 0.54 um
+   * - lower, PMOS
+     - X, XP4, VDD, XP3, B, from x = 1.11 um
+   * - upper, NMOS
+     - Q_N, XN7, VSS; then Q, XN6, VSS, XN1, A
+   * - upper, PMOS
+     - Q_N, XP7, VDD; then Q, XP6, VDD, XP1, P1, XP2, A
+
+N2, N4 and P1 are bare diffusion between two gates. XN5 and XP4 share one poly
+(B), as do XN3 and XP3 (CLK), XN6 and XP6, XN1 and XP1, and XN7 and XP7. The X
+gates of the Q driver and the first stage are joined by poly across the upper
+gap and have one contact there. In the lower row, B's contact lies in the PMOS
+channel, XN3's just below the NMOS band and XN4's beside the VSS rail. XN2's poly
+runs up past the end of the PMOS strip to a contact beside the VDD rail.
+
+Three nets cross the VDD rail on vertical Metal2 lines: X at x = 1.80 um, CLK at
+2.40 um and A at 3.10 um. The CLK line runs from the lower row's NMOS channel to
+the upper row's PMOS channel, where it gates XP2. The A line runs from beside the
+lower VDD rail to the upper gap, so the two lines run side by side for only
+1.3 um. The pins are on Metal1: CLK in the lower row's NMOS channel, Q in the
+upper row's PMOS channel, and Q_N on the upper row's link between the bands at
+the left edge.
+
+A is kept away from CLK because A falls during CLK's rising edge in one state of
+the cell and not in the other. Its coupling to CLK therefore makes the CLK pin's
+charge depend on the state. In the toggle bench the load stage is an identical
+cell clocked by Q, so Q's rising edges alternate in time, and the bench counts a
+rate only where each output period is within 2% of twice the clock period. In
+the first drawing, A's line ran down to XN2's contact beside the lower VSS rail,
+0.55 um from the CLK line over 3.4 um. CLK and A coupled by 0.58 fF, and Q's
+rising edges alternated by 4.8 ps at 5 GHz. Without that coupling in the
+extracted netlist they alternated by 0.7 ps (ngspice runs of a deck with the
+bench's drive and load). The drawing of this guide couples CLK and A by 0.19 fF.
+
+The cell's extracted wiring, signoff's figure DIV2T_X1.wiring_fF, is bounded by a
+goal in signoff/dual-latch.toml: at most 6.375 fF, the compact estimate of 5.1 fF
+(0.7 fF on each of the three wired inner nets A, B and X, 1.0 fF on each of the
+three pin nets) with a quarter more. N2, N4 and P1 have no wire and are not
+counted. The table gives the capacitance on each net in signoff's extracted
+netlist of commit 61f65e9 (``signoff run --only
+drc,lvs,pex,lef,abutment,original,logic,goals``, which passed the goal at
+4.44 fF). A coupling between two signal nets counts on
+both, so the column adds up to more than the total.
+
+.. list-table:: Extracted wiring by net (fF)
+   :header-rows: 1
+
+   * - Net
+     - Capacitance
+     - Largest parts
+   * - CLK
+     - 1.72
+     - 0.67 to VSS, 0.40 to VDD, 0.33 to X, 0.19 to A, 0.11 to B
+   * - X
+     - 1.31
+     - 0.33 to CLK, 0.32 to VSS, 0.30 to VDD, 0.16 to B
+   * - A
+     - 1.09
+     - 0.44 to VDD, 0.28 to VSS, 0.19 to CLK
+   * - B
+     - 0.67
+     - 0.23 to VDD, 0.16 to X, 0.13 to VSS, 0.11 to CLK
+   * - Q
+     - 0.54
+     - 0.23 to VDD, 0.14 to VSS
+   * - Q_N
+     - 0.14
+     -
+   * - N2, N4, P1
+     - 0.02 or less each
+     -
+
+Figures
+~~~~~~~
+
+The table puts the figures of the toggle bench tog_div2t_x1 on the hand schematic
+(``signoff sim signoff/dual-latch.toml tog_div2t_x1 --schematic``, no wiring and
+no junction areas) beside those on the extracted layout (``signoff sim``). Both
+were run at commit 330c148 of this cell's branch with the bench of commit b6216b5
+of the bench's branch, which is not yet part of this branch. That version of the
+bench stops in its clock-stop part, after the rate and energy, so signoff sim
+gave no row a value. The figures are the ``tog:`` lines of its ngspice logs.
+
+.. list-table:: DIV2T_X1 in tog_div2t_x1, schematic and extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - ss schematic
+     - ss extracted
+   * - fmax
+     - 6.06 GHz
+     - 6.68 GHz
+     - 3.90 GHz
+     - 4.16 GHz
+   * - Energy per output cycle at a 1 GHz clock
+     - 33.3 fJ
+     - 40.7 fJ
+     - 26.2 fJ
+     - 32.7 fJ
+
+The extracted cell meets the rate rows (5.1 GHz at tt, 2.8 GHz at ss) and the
+energy rows (55 fJ at tt, 45 fJ at ss), and misses the stretch rows for rate and
+energy (9 GHz and 20 fJ at tt). Its area, 25.4 um2 by signoff's figure, meets
+the area row and its stretch (52.6 um2 and 29 um2). The drawing costs 22% more energy at tt. The schematic reports a
+lower rate than the drawing because of the state-dependent clock load above: on
+the schematic, Q's rising edges alternate by 2.0 to 2.9% of the clock period from
+6.25 to 7 GHz at tt, and the drawing's coupling between CLK and X offsets part of
+that (ngspice runs of a deck with the bench's drive and load).
+
+The bench's lowest rate, fmin, was not measured, since that version of the bench
+stops before it. In separate ngspice runs at ss on the extracted netlist of
+commit 330c148, with an ideal 50 MHz clock of 0.1 ns edges and 2 fF on Q, the
+cell kept its state through a stop of 10 us with CLK low and with CLK
+high, each with Q low and with Q high, and then counted on. That puts fmin at
+50 kHz or less, below the row's 5 MHz.
+
+Sizes tried
+~~~~~~~~~~~
+
+The drawing and widths of this guide came from the trials below. Trials 1, 2 and
+7 are drawings, each run through DRC and LVS. Trials 3 to 6 are the extracted
+netlist of trial 2 with device widths edited and its wiring and junctions kept,
+so they only guided the choice. Trial 1 was measured with the bench deck of
+commit b6216b5 run by hand on its extracted netlist, trials 2 and 7 with
+``signoff sim``, and trials 3 to 6 with the same hand runs as trial 1. Widths are
+NMOS / PMOS in um, and the third stage is 0.40 / 0.50 and the Q_N inverter
+0.22 / 0.30 throughout.
+
+.. list-table:: Trials
+   :header-rows: 1
+
+   * - #
+     - Drawing and widths
+     - tt rate and energy
+     - ss rate and energy
+   * - 1
+     - First drawing (commit 63ede82), A's line down to XN2's contact beside
+       the VSS rail; first stage 0.15 / 0.30, second stage NMOS 0.30, Q driver
+       0.40 / 0.55 (4.73 fF of wiring)
+     - 4.53 GHz, 40.6 fJ
+     - 2.82 GHz, 32.6 fJ
+   * - 2
+     - The drawing of this guide (commit 11a2a54) with trial 1's widths
+       (4.45 fF of wiring)
+     - 5.50 GHz, 37.3 fJ
+     - 3.43 GHz, 30.0 fJ
+   * - 3
+     - Trial 2 with the second stage's NMOS at 0.40
+     - 5.87 GHz, 38.1 fJ
+     - 3.32 GHz, 30.6 fJ
+   * - 4
+     - Trial 3 with the first stage at 0.22 / 0.40
+     - 5.87 GHz, 39.0 fJ
+     - 3.78 GHz, 31.3 fJ
+   * - 5
+     - Trial 3 with the first stage at 0.22 / 0.50
+     - 6.06 GHz, 39.6 fJ
+     - 4.03 GHz, 31.8 fJ
+   * - 6
+     - Trial 5 with the Q driver at 0.50 / 0.70
+     - 6.68 GHz, 40.3 fJ
+     - 4.16 GHz, 32.3 fJ
+   * - 7
+     - The drawing and widths of this guide (commit a205507, 4.44 fF of wiring)
+     - 6.68 GHz, 40.7 fJ
+     - 4.16 GHz, 32.7 fJ
+
+The bench's bisection tests each rate once, and a rate that fails only by the
+2% rule ends a search early, so a trial's figure is the rate its bisection
+found. Trial 6 divided at every rate tried from 5.0 to 6.75 GHz at tt and from
+3.0 to 4.25 GHz at ss in a separate sweep with the bench's drive and load. Trial 1 passed at
+4.5 GHz and failed at 4.75 and 5.0 GHz by the 2% rule, then passed again at 5.25
+and 5.5 GHz. XN3 at 0.40 um is too wide for a contact on the NMOS channel's
+track, which is why its contact hangs just below the band.
