@@ -23,6 +23,9 @@ A_LINE = 3.10
 CLK_STEP = 1.25
 CLK_PAD_Y = 0.82
 
+# Q_N's pin reaches this far right along the upper gap
+Q_N_REACH = 0.96
+
 # A's via pads stand upright, clear of the cell's side
 EDGE_PAD = (0.21, 0.29)
 
@@ -146,8 +149,10 @@ def draw_upper(cell):
         cell.supply(row, "p", x(index))
     bridge(cell, row, "p", x(6), x(8))
 
-    # Link Q_N and Q through the gap, and take Q to the Q_N inverter's gate
+    # Link Q_N and Q through the gap, and take Q to the Q_N inverter's gate. Q_N
+    # reaches along the gap so that its pin covers two of the router's grid points.
     cell.metal1(row, [(x(0), N_LAND_Y), (x(0), P_LAND_Y)])
+    cell.metal1(row, [(x(0), GAP_Y), (Q_N_REACH, GAP_Y)])
     q_pad = x(1) - BESIDE_SUPPLY
     cell.gate(row, "XP7", [(x(1), BAND_IN), (q_pad, BAND_IN)], pad=True)
     cell.metal1(row, [(x(3), N_LAND_Y), (x(3), BAND_IN), (q_pad, BAND_IN)])
