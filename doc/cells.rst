@@ -770,7 +770,8 @@ the upper row's PMOS channel, where it gates XP2. The A line runs from beside th
 lower VDD rail to the upper gap, so the two lines run side by side for only
 1.3 um. The pins are on Metal1: CLK in the lower row's NMOS channel, Q in the
 upper row's PMOS channel, and Q_N on the upper row's link between the bands at
-the left edge.
+the left edge. Q_N reaches along the upper gap to x = 1.04 um, so that its pin
+covers two points of the router's grid.
 
 A is kept away from CLK because A falls during CLK's rising edge in one state of
 the cell and not in the other. Its coupling to CLK therefore makes the CLK pin's
@@ -788,9 +789,9 @@ goal in signoff/dual-latch.toml: at most 6.375 fF, the compact estimate of 5.1 f
 (0.7 fF on each of the three wired inner nets A, B and X, 1.0 fF on each of the
 three pin nets) with a quarter more. N2, N4 and P1 have no wire and are not
 counted. The table gives the capacitance on each net in signoff's extracted
-netlist of commit 61f65e9 (``signoff run --only
+netlist of commit 3f16d75 (``signoff run --only
 drc,lvs,pex,lef,abutment,original,logic,goals``, which passed the goal at
-4.44 fF). A coupling between two signal nets counts on
+4.51 fF). A coupling between two signal nets counts on
 both, so the column adds up to more than the total.
 
 .. list-table:: Extracted wiring by net (fF)
@@ -812,11 +813,11 @@ both, so the column adds up to more than the total.
      - 0.67
      - 0.23 to VDD, 0.16 to X, 0.13 to VSS, 0.11 to CLK
    * - Q
-     - 0.54
-     - 0.23 to VDD, 0.14 to VSS
+     - 0.57
+     - 0.23 to VDD, 0.13 to VSS, 0.11 to Q_N
    * - Q_N
-     - 0.14
-     -
+     - 0.23
+     - 0.11 to Q
    * - N2, N4, P1
      - 0.02 or less each
      -
@@ -827,7 +828,7 @@ Figures
 The table puts the figures of the toggle bench tog_div2t_x1 on the hand schematic
 (``signoff sim signoff/dual-latch.toml tog_div2t_x1 --schematic``, no wiring and
 no junction areas) beside those on the extracted layout (``signoff sim``). Both
-were run at commit 330c148 of this cell's branch with the bench of commit b6216b5
+were run at commit 3f16d75 of this cell's branch with the bench of commit b6216b5
 of the bench's branch, which is not yet part of this branch. That version of the
 bench stops in its clock-stop part, after the rate and energy, so signoff sim
 gave no row a value. The figures are the ``tog:`` lines of its ngspice logs.
@@ -842,19 +843,19 @@ gave no row a value. The figures are the ``tog:`` lines of its ngspice logs.
      - ss extracted
    * - fmax
      - 6.06 GHz
-     - 6.68 GHz
+     - 6.47 GHz
      - 3.90 GHz
      - 4.16 GHz
    * - Energy per output cycle at a 1 GHz clock
      - 33.3 fJ
-     - 40.7 fJ
+     - 41.0 fJ
      - 26.2 fJ
-     - 32.7 fJ
+     - 32.9 fJ
 
 The extracted cell meets the rate rows (5.1 GHz at tt, 2.8 GHz at ss) and the
 energy rows (55 fJ at tt, 45 fJ at ss), and misses the stretch rows for rate and
 energy (9 GHz and 20 fJ at tt). Its area, 25.4 um2 by signoff's figure, meets
-the area row and its stretch (52.6 um2 and 29 um2). The drawing costs 22% more energy at tt. The schematic reports a
+the area row and its stretch (52.6 um2 and 29 um2). The drawing costs 23% more energy at tt and 26% at ss. The schematic reports a
 lower rate than the drawing because of the state-dependent clock load above: on
 the schematic, Q's rising edges alternate by 2.0 to 2.9% of the clock period from
 6.25 to 7 GHz at tt, and the drawing's coupling between CLK and X offsets part of
@@ -862,7 +863,7 @@ that (ngspice runs of a deck with the bench's drive and load).
 
 The bench's lowest rate, fmin, was not measured, since that version of the bench
 stops before it. In separate ngspice runs at ss on the extracted netlist of
-commit 330c148, with an ideal 50 MHz clock of 0.1 ns edges and 2 fF on Q, the
+commit 3f16d75, with an ideal 50 MHz clock of 0.1 ns edges and 2 fF on Q, the
 cell kept its state through a stop of 10 us with CLK low and with CLK
 high, each with Q low and with Q high, and then counted on. That puts fmin at
 50 kHz or less, below the row's 5 MHz.
@@ -870,11 +871,11 @@ high, each with Q low and with Q high, and then counted on. That puts fmin at
 Sizes tried
 ~~~~~~~~~~~
 
-The drawing and widths of this guide came from the trials below. Trials 1, 2 and
-7 are drawings, each run through DRC and LVS. Trials 3 to 6 are the extracted
+The drawing and widths of this guide came from the trials below. Trials 1, 2, 7
+and 8 are drawings, each run through DRC and LVS. Trials 3 to 6 are the extracted
 netlist of trial 2 with device widths edited and its wiring and junctions kept,
 so they only guided the choice. Trial 1 was measured with the bench deck of
-commit b6216b5 run by hand on its extracted netlist, trials 2 and 7 with
+commit b6216b5 run by hand on its extracted netlist, trials 2, 7 and 8 with
 ``signoff sim``, and trials 3 to 6 with the same hand runs as trial 1. Widths are
 NMOS / PMOS in um, and the third stage is 0.40 / 0.50 and the Q_N inverter
 0.22 / 0.30 throughout.
@@ -914,14 +915,21 @@ NMOS / PMOS in um, and the third stage is 0.40 / 0.50 and the Q_N inverter
      - 6.68 GHz, 40.3 fJ
      - 4.16 GHz, 32.3 fJ
    * - 7
-     - The drawing and widths of this guide (commit a205507, 4.44 fF of wiring)
+     - Trial 6 drawn (commit a205507, 4.44 fF of wiring)
      - 6.68 GHz, 40.7 fJ
      - 4.16 GHz, 32.7 fJ
+   * - 8
+     - The drawing and widths of this guide, trial 7 with Q_N's pin reaching
+       along the upper gap (commit 3f16d75, 4.51 fF of wiring)
+     - 6.47 GHz, 41.0 fJ
+     - 4.16 GHz, 32.9 fJ
 
 The bench's bisection tests each rate once, and a rate that fails only by the
 2% rule ends a search early, so a trial's figure is the rate its bisection
 found. Trial 6 divided at every rate tried from 5.0 to 6.75 GHz at tt and from
-3.0 to 4.25 GHz at ss in a separate sweep with the bench's drive and load. Trial 1 passed at
+3.0 to 4.25 GHz at ss in a separate sweep with the bench's drive and load, and
+trial 8 at every rate tried from 5.0 to 6.75 GHz at tt. Trial 8's bisection
+failed at 6.68 GHz, where trial 7's passed. Trial 1 passed at
 4.5 GHz and failed at 4.75 and 5.0 GHz by the 2% rule, then passed again at 5.25
 and 5.5 GHz. XN3 at 0.40 um is too wide for a contact on the NMOS channel's
 track, which is why its contact hangs just below the band.
