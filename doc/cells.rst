@@ -673,9 +673,9 @@ DIV2T_X1
 --------
 
 DIV2T_X1 is the true single-phase clock divide-by-2 of the library, the
-nine-transistor divider of Yuan and Svensson: three dynamic stages in a loop,
-all clocked by CLK alone, with an inverter from the third stage's node X to Q
-and a second inverter from Q to Q_N. Q toggles on each rising edge of CLK. The
+nine-transistor divider of Yuan and Svensson. Three dynamic stages form a loop
+clocked by CLK alone, an inverter drives Q from the third stage's node X, and a
+second inverter drives Q_N from Q. Q toggles on each rising edge of CLK. The
 cell has no clock inverter, so CLK drives four gates and no inner clock net. It
 is dynamic and keeps its state only while CLK runs above its lowest rate. It has
 no reset and powers up in either state, and its Verilog model and Liberty take
@@ -785,9 +785,9 @@ extracted netlist they alternated by 0.7 ps (ngspice runs of a deck with the
 bench's drive and load). The drawing of this guide couples CLK and A by 0.19 fF.
 
 The cell's extracted wiring, signoff's figure DIV2T_X1.wiring_fF, is bounded by a
-goal in signoff/dual-latch.toml: at most 6.375 fF, the compact estimate of 5.1 fF
-(0.7 fF on each of the three wired inner nets A, B and X, 1.0 fF on each of the
-three pin nets) with a quarter more. N2, N4 and P1 have no wire and are not
+goal of at most 6.375 fF in signoff/dual-latch.toml. That is the compact estimate
+of 5.1 fF (0.7 fF on each of the three wired inner nets A, B and X, 1.0 fF on
+each of the three pin nets) with a quarter more. N2, N4 and P1 have no wire and are not
 counted. The table gives the capacitance on each net in signoff's extracted
 netlist of commit 3f16d75 (``signoff run --only
 drc,lvs,pex,lef,abutment,original,logic,goals``, which passed the goal at
@@ -856,10 +856,10 @@ The extracted cell meets the rate rows (5.1 GHz at tt, 2.8 GHz at ss) and the
 energy rows (55 fJ at tt, 45 fJ at ss), and misses the stretch rows for rate and
 energy (9 GHz and 20 fJ at tt). Its area, 25.4 um2 by signoff's figure, meets
 the area row and its stretch (52.6 um2 and 29 um2). The drawing costs 23% more energy at tt and 26% at ss. The schematic reports a
-lower rate than the drawing because of the state-dependent clock load above: on
-the schematic, Q's rising edges alternate by 2.0 to 2.9% of the clock period from
-6.25 to 7 GHz at tt, and the drawing's coupling between CLK and X offsets part of
-that (ngspice runs of a deck with the bench's drive and load).
+lower rate than the drawing because of the state-dependent clock load described
+under Layout. On the schematic, Q's rising edges alternate by 2.0 to 2.9% of the
+clock period from 6.25 to 7 GHz at tt, and the drawing's coupling between CLK and
+X offsets part of that (ngspice runs of a deck with the bench's drive and load).
 
 The bench's lowest rate, fmin, was not measured, since that version of the bench
 stops before it. In separate ngspice runs at ss on the extracted netlist of
@@ -889,8 +889,8 @@ NMOS / PMOS in um, and the third stage is 0.40 / 0.50 and the Q_N inverter
      - ss rate and energy
    * - 1
      - First drawing (commit 63ede82), A's line down to XN2's contact beside
-       the VSS rail; first stage 0.15 / 0.30, second stage NMOS 0.30, Q driver
-       0.40 / 0.55 (4.73 fF of wiring)
+       the VSS rail, with the first stage at 0.15 / 0.30, the second stage's
+       NMOS at 0.30 and the Q driver at 0.40 / 0.55 (4.73 fF of wiring)
      - 4.53 GHz, 40.6 fJ
      - 2.82 GHz, 32.6 fJ
    * - 2
