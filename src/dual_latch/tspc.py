@@ -1,13 +1,13 @@
 """True single-phase clock dividers"""
 
-from .layout import GAP_Y, N_LAND_Y, P_LAND_Y, POLY_PAD, VIA1_PAD, Mos, Plan, row_y
+from .layout import GAP_Y, LAND, N_LAND_Y, P_LAND_Y, POLY_PAD, VIA1_PAD, Mos, Plan, row_y
 from .static import BAND_IN, BAND_OUT, BESIDE_SUPPLY, BREAK, NMOS, PITCH, PMOS, RAIL_IN, RAIL_OUT, RAIL_TRACK
 
 SITES = 7
 
 # The lower row holds the second and third stages on one NMOS strip of nine
-# columns; the upper row holds the first stage, the Q driver and the Q_N
-# inverter, with a diffusion break after the Q_N inverter.
+# columns. The upper row holds the Q_N inverter and, after a diffusion break, the
+# Q driver and the first stage.
 LOWER_FIRST = 0.54
 UPPER_FIRST = 0.285
 
@@ -49,7 +49,7 @@ def lower(index):
 
 
 def upper(index):
-    """Upper row columns; index 3 and up lie past the break after the Q_N inverter."""
+    """Upper row columns, from index 3 past the break after the Q_N inverter."""
     x = UPPER_FIRST + PITCH * index
     return round(x if index < 3 else x + BREAK - PITCH, 3)
 
@@ -90,13 +90,13 @@ def bridge(cell, row, band, x0, x1):
              if r == row and cell.devices[name].band == band and x in (x0, x1)]
     width = min(cell.devices[name].w for name in names)
     if band == "n":
-        cell.rect("Activ", row, x0, N_LAND_Y + 0.15 - width, x1, N_LAND_Y + 0.15)
+        cell.rect("Activ", row, x0, N_LAND_Y + LAND / 2 - width, x1, N_LAND_Y + LAND / 2)
     else:
-        cell.rect("Activ", row, x0, P_LAND_Y - 0.15, x1, P_LAND_Y - 0.15 + width)
+        cell.rect("Activ", row, x0, P_LAND_Y - LAND / 2, x1, P_LAND_Y - LAND / 2 + width)
 
 
 def draw_lower(cell):
-    """The second and third stages: NMOS X, XN4, N4, XN5, VSS, XN3, N2, XN2, B; PMOS X, XP4, VDD, XP3, B."""
+    """The second and third stages, with X at the left end of both strips and B at the right."""
     row, x = "lower", lower
     for name, index in (("XN4", 1), ("XN5", 3), ("XN3", 5), ("XN2", 7), ("XP4", 3), ("XP3", 5)):
         cell.mos(row, name, x(index))
@@ -117,7 +117,7 @@ def draw_lower(cell):
     cell.gate(row, "XP4", [(x(3), BAND_IN), (b_pad, BAND_IN)], pad=True)
     cell.metal1(row, [(x(8), N_LAND_Y), (x(8), GAP_Y), (x(6), GAP_Y), (x(6), BAND_IN), (b_pad, BAND_IN)])
 
-    # Clock the second stage through the gap and XN4 from beside the rail
+    # Clock the second stage from below its band and XN4 from beside the rail
     cell.join(row, "XN3", "XP3")
     clk_pad = x(5) + BESIDE_SUPPLY
     cell.gate(row, "XN3", [(x(5), CLK_PAD_Y), (clk_pad, CLK_PAD_Y)], pad=True)
@@ -135,7 +135,7 @@ def draw_lower(cell):
 
 
 def draw_upper(cell):
-    """The Q_N inverter, then the Q driver and the first stage: NMOS Q_N, XN7, VSS | Q, XN6, VSS, XN1, A; PMOS on to XP2 and A."""
+    """The Q_N inverter, then the Q driver and the first stage, whose PMOS runs on to XP2 and A."""
     row, x = "upper", upper
     for index, (n, p) in {1: ("XN7", "XP7"), 4: ("XN6", "XP6"), 6: ("XN1", "XP1")}.items():
         cell.mos(row, n, x(index))
