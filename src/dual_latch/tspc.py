@@ -1,36 +1,45 @@
 """True single-phase clock dividers"""
 
-from .layout import GAP_Y, N_LAND_Y, P_LAND_Y, POLY_PAD, VIA1_PAD, Mos, Plan, row_y
+from .layout import GAP_Y, LAND, N_LAND_Y, P_LAND_Y, POLY_PAD, VIA1_PAD, Mos, Plan, row_y
 from .static import BAND_IN, BAND_OUT, BESIDE_SUPPLY, BREAK, NMOS, PITCH, PMOS, RAIL_IN, RAIL_OUT, RAIL_TRACK
 
 SITES = 7
 
 # The lower row holds the second and third stages on one NMOS strip of nine
-# columns; the upper row holds the first stage, the Q driver and the Q_N
-# inverter, with a diffusion break after the Q_N inverter.
+# columns. The upper row holds the Q_N inverter and, after a diffusion break, the
+# Q driver and the first stage.
 LOWER_FIRST = 0.54
 UPPER_FIRST = 0.285
 
 # Metal2 lines across the VDD rail, left to right
 X_LINE = 1.80
 CLK_LINE = 2.40
-A_LINE = 2.95
+A_LINE = 3.10
 
 # CLK reaches XN4's pad beside the VSS rail and steps up to the band-side track
-# short of the VSS column, since XN4 is too wide for a pad beside its band
+# short of the VSS column, since XN4 is too wide for a pad beside its band. XN3's
+# pad hangs below that track, clear of XN3's Activ and diagonally clear of the
+# VSS column's Metal1, and CLK's via sits beside it.
 CLK_STEP = 1.25
+CLK_PAD_Y = 0.82
+
+# Q_N's pin reaches this far right along the upper gap
+Q_N_REACH = 0.96
+
+# A's via pads stand upright, clear of the cell's side
+EDGE_PAD = (0.21, 0.29)
 
 # X's pad in the upper gap reaches right for Metal1's least area
 X_PAD_REACH = 0.10
 
 WIDTHS = {
-    "first_p": 0.30,
-    "first_n": 0.15,
+    "first_p": 0.50,
+    "first_n": 0.22,
     "second_p": 0.30,
-    "second_n": 0.30,
+    "second_n": 0.40,
     "third_p": 0.50,
     "third_n": 0.40,
-    "driver": (0.40, 0.55),
+    "driver": (0.50, 0.70),
     "inverter": (0.22, 0.30),
 }
 
@@ -40,7 +49,7 @@ def lower(index):
 
 
 def upper(index):
-    """Upper row columns; index 3 and up lie past the break after the Q_N inverter."""
+    """Upper row columns, from index 3 past the break after the Q_N inverter."""
     x = UPPER_FIRST + PITCH * index
     return round(x if index < 3 else x + BREAK - PITCH, 3)
 
@@ -81,13 +90,13 @@ def bridge(cell, row, band, x0, x1):
              if r == row and cell.devices[name].band == band and x in (x0, x1)]
     width = min(cell.devices[name].w for name in names)
     if band == "n":
-        cell.rect("Activ", row, x0, N_LAND_Y + 0.15 - width, x1, N_LAND_Y + 0.15)
+        cell.rect("Activ", row, x0, N_LAND_Y + LAND / 2 - width, x1, N_LAND_Y + LAND / 2)
     else:
-        cell.rect("Activ", row, x0, P_LAND_Y - 0.15, x1, P_LAND_Y - 0.15 + width)
+        cell.rect("Activ", row, x0, P_LAND_Y - LAND / 2, x1, P_LAND_Y - LAND / 2 + width)
 
 
 def draw_lower(cell):
-    """The second and third stages: NMOS X, XN4, N4, XN5, VSS, XN3, N2, XN2, B; PMOS X, XP4, VDD, XP3, B."""
+    """The second and third stages, with X at the left end of both strips and B at the right."""
     row, x = "lower", lower
     for name, index in (("XN4", 1), ("XN5", 3), ("XN3", 5), ("XN2", 7), ("XP4", 3), ("XP3", 5)):
         cell.mos(row, name, x(index))
@@ -108,24 +117,25 @@ def draw_lower(cell):
     cell.gate(row, "XP4", [(x(3), BAND_IN), (b_pad, BAND_IN)], pad=True)
     cell.metal1(row, [(x(8), N_LAND_Y), (x(8), GAP_Y), (x(6), GAP_Y), (x(6), BAND_IN), (b_pad, BAND_IN)])
 
-    # Clock the second stage through the gap and XN4 from beside the rail
+    # Clock the second stage from below its band and XN4 from beside the rail
     cell.join(row, "XN3", "XP3")
     clk_pad = x(5) + BESIDE_SUPPLY
-    cell.gate(row, "XN3", [(x(5), BAND_OUT), (clk_pad, BAND_OUT)], pad=True)
+    cell.gate(row, "XN3", [(x(5), CLK_PAD_Y), (clk_pad, CLK_PAD_Y)], pad=True)
     cell.gate(row, "XN4", [(x(1), RAIL_OUT)], pad=True)
     cell.metal1(row, [(x(1), RAIL_OUT), (CLK_STEP, RAIL_OUT), (CLK_STEP, BAND_OUT), (CLK_LINE, BAND_OUT)])
-    cell.via(row, CLK_LINE, BAND_OUT)
+    cell.metal1(row, [(clk_pad, CLK_PAD_Y), (CLK_LINE, CLK_PAD_Y)])
+    cell.via(row, CLK_LINE, CLK_PAD_Y)
 
-    # Gate the second stage from A's line
-    cell.gate(row, "XN2", [(x(7), RAIL_OUT)], pad=True)
-    cell.metal1(row, [(x(7), RAIL_OUT), (A_LINE, RAIL_OUT)])
-    cell.via(row, A_LINE, RAIL_OUT)
+    # Gate the second stage from A's line, up past the PMOS strip's end
+    cell.gate(row, "XN2", [(x(7), RAIL_IN)], pad=True)
+    cell.metal1(row, [(x(7), RAIL_IN), (A_LINE, RAIL_IN)], RAIL_TRACK)
+    cell.via(row, A_LINE, RAIL_IN)
 
     cell.label("CLK", row, (CLK_STEP + x(5)) / 2, BAND_OUT)
 
 
 def draw_upper(cell):
-    """The Q_N inverter, then the Q driver and the first stage: NMOS Q_N, XN7, VSS | Q, XN6, VSS, XN1, A; PMOS on to XP2 and A."""
+    """The Q_N inverter, then the Q driver and the first stage, whose PMOS runs on to XP2 and A."""
     row, x = "upper", upper
     for index, (n, p) in {1: ("XN7", "XP7"), 4: ("XN6", "XP6"), 6: ("XN1", "XP1")}.items():
         cell.mos(row, n, x(index))
@@ -139,8 +149,10 @@ def draw_upper(cell):
         cell.supply(row, "p", x(index))
     bridge(cell, row, "p", x(6), x(8))
 
-    # Link Q_N and Q through the gap, and take Q to the Q_N inverter's gate
+    # Link Q_N and Q through the gap, and take Q to the Q_N inverter's gate. Q_N
+    # reaches along the gap so that its pin covers two of the router's grid points.
     cell.metal1(row, [(x(0), N_LAND_Y), (x(0), P_LAND_Y)])
+    cell.metal1(row, [(x(0), GAP_Y), (Q_N_REACH, GAP_Y)])
     q_pad = x(1) - BESIDE_SUPPLY
     cell.gate(row, "XP7", [(x(1), BAND_IN), (q_pad, BAND_IN)], pad=True)
     cell.metal1(row, [(x(3), N_LAND_Y), (x(3), BAND_IN), (q_pad, BAND_IN)])
@@ -153,7 +165,7 @@ def draw_upper(cell):
 
     # Link A through the gap to its line
     cell.metal1(row, [(x(7), N_LAND_Y), (x(7), GAP_Y), (x(9), GAP_Y), (x(9), P_LAND_Y)])
-    cell.via(row, A_LINE, GAP_Y)
+    cell.via(row, A_LINE, GAP_Y, metal1=EDGE_PAD)
 
     # Clock XP2 from beside the VDD rail
     cell.gate(row, "XP2", [(x(8), RAIL_IN)], pad=True)
@@ -168,8 +180,8 @@ def draw_div2t_x1(cell):
     draw_lower(cell)
     draw_upper(cell)
     cell.metal2(X_LINE, row_y("lower", P_LAND_Y), row_y("upper", GAP_Y))
-    cell.metal2(CLK_LINE, row_y("lower", BAND_OUT), row_y("upper", RAIL_IN))
-    cell.metal2(A_LINE, row_y("lower", RAIL_OUT), row_y("upper", GAP_Y))
+    cell.metal2(CLK_LINE, row_y("lower", CLK_PAD_Y), row_y("upper", RAIL_IN))
+    cell.metal2(A_LINE, row_y("lower", RAIL_IN), row_y("upper", GAP_Y))
 
 
 # Leakage states in Liberty's terms, with the nets each starts from. The first
