@@ -250,6 +250,9 @@ let moment = 0
 let expected = 0
 let before = 0
 let threshold = 0
+let watch_start = 0
+let watch_end = 0
+let band = 0
 let edge_count = 0
 let q_start = 0
 let q_end = 0
@@ -287,17 +290,36 @@ foreach level 1 2
       if step lt 0.1n
         let step = 0.1n
       end
+
+      * Halt where Q leaves its 5% band during the stop. Past that, Q's inverter
+      * and the first stage pass slowly through their gain with steps of
+      * nanoseconds, where ngspice stalled for lack of convergence.
+      if trial gt 0
+        let watch_start = before*tp
+        let watch_end = before*tp + mid + (1 - stopped_high)*tp/2 - tp/4
+        if state
+          let band = 0.95*vsupply
+          stop when time > $&watch_start when time < $&watch_end when v(q_hold) < $&band
+        else
+          let band = 0.05*vsupply
+          stop when time > $&watch_start when time < $&watch_end when v(q_hold) > $&band
+        end
+      end
       tran 1n $&stop 0 $&step
+      delete all
 
       * Q before the stop, where the edge that restarts the clock has gone 10% of
       * its way, and at the falling edge after each of the next four rising edges.
+      * A run halted in the stop has no Q at the restart, which fails the trial.
       * Times after a long stop are taken at clock edges, since a time given as a
       * number keeps only 6 digits.
       let moment = before*tp - tp/8
       let q_start = -1
       meas tran q_start find v(q_hold) at=$&moment
-      let state = q_start gt vhalf
-      let ok = abs(q_start - state*vsupply) lt 0.1*vsupply
+      if trial eq 0
+        let state = q_start gt vhalf
+      end
+      let ok = abs(q_start - state*vsupply) lt 0.05*vsupply
       let q_end = -1
       if stopped_high
         let threshold = 0.9*vsupply
@@ -307,7 +329,7 @@ foreach level 1 2
         let count = before + 1
         meas tran q_end find v(q_hold) when v(clk_hold)=$&threshold rise=$&count
       end
-      if abs(q_end - state*vsupply) ge 0.1*vsupply
+      if abs(q_end - state*vsupply) ge 0.05*vsupply
         let ok = 0
       end
       let count = 1
