@@ -62,3 +62,22 @@ def test_operating_points_settle_into_the_held_states(plan, corner, tmp_path):
         high = char.state_levels(plan, held)["Q"]
         print(f"states: from {when} the operating point has Q at {q:.3f} V and Q_N at {q_n:.3f} V")
         assert (q > 0.9 * corner.vdd and q_n < 0.1 * corner.vdd) if high else (q < 0.1 * corner.vdd and q_n > 0.9 * corner.vdd)
+
+
+def states(first, second):
+    return [{"when": "!CLK&!Q&Q_N", "value": first}, {"when": "CLK&Q&!Q_N", "value": second}]
+
+
+@pytest.mark.parametrize("first, second", [(20.0, 6e6), (6e6, 20.0)])
+def test_edge_energies_leave_out_the_named_state_alone(plan, first, second):
+    assert char.quiescent_power(plan, states(first, second)) == first
+
+
+def test_cells_without_a_quiescent_state_leave_out_the_mean():
+    plan = plan_for("DIV2S_X1")
+    assert char.quiescent_power(plan, states(20.0, 40.0)) == pytest.approx(30.0)
+
+
+def test_quiescent_state_missing_from_the_leakage_fails(plan):
+    with pytest.raises(char.CharError, match="is not among its leakage states"):
+        char.quiescent_power(plan, states(20.0, 40.0)[1:])

@@ -596,10 +596,24 @@ def leakage_figures(plan, results, vdd):
     return states
 
 
+def quiescent_power(plan, leakage):
+    """The leakage in pW that the edge energies leave out: the mean of the states, or the state plan.quiescent names.
+
+    A dynamic cell held in DC may settle where it draws current that the clocked
+    cell never does, so such a cell names the state that stands for it clocked.
+    """
+    if not plan.quiescent:
+        return sum(state["value"] for state in leakage) / len(leakage)
+    for state in leakage:
+        if state["when"] == plan.quiescent:
+            return state["value"]
+    raise CharError(f"{plan.name}: its quiescent state {plan.quiescent} is not among its leakage states")
+
+
 def cell_data(plan, run_dir, results, corner):
     vdd = corner.vdd
     leakage = leakage_figures(plan, results, vdd)
-    leakage_w = sum(state["value"] for state in leakage) / len(leakage) * 1e-12
+    leakage_w = quiescent_power(plan, leakage) * 1e-12
 
     tables = {}
     for i, slew in enumerate(SLEWS_NS):

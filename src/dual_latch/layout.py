@@ -63,6 +63,7 @@ class Plan:
     next_state: str = ""
     leakage_states: dict = field(default_factory=dict)
     clear: str = ""
+    quiescent: str = ""
 
     @property
     def width(self):

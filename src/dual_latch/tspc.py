@@ -188,7 +188,8 @@ def draw_div2t_x1(cell):
 # term is CLK. Only the two states that a stopped clock keeps for good are listed,
 # because a DC operating point settles the floating node of the other two (X low
 # with CLK low, B low with CLK high) into the listed state of the same CLK level.
-# With CLK high, B settles near half the supply and P4 and N5 conduct.
+# With CLK high, B settles near half the supply and P4 and N5 conduct, so the
+# edge energies leave out the leakage of the CLK low state alone.
 LEAKAGE_STATES = {
     "!CLK&!Q&Q_N": {"X": "vdd", "A": "0", "B": "vdd", "Q": "0", "Q_N": "vdd"},
     "CLK&Q&!Q_N": {"X": "0", "A": "0", "B": "vdd", "Q": "vdd", "Q_N": "0"},
@@ -200,4 +201,4 @@ def div2t_x1_plan():
                 ports=["CLK", "Q", "Q_N", "VDD", "VSS"], draw=draw_div2t_x1,
                 start={"X": "vdd", "A": "0", "B": "vdd", "Q": "0", "Q_N": "vdd"},
                 functions={"Q": "IQ", "Q_N": "IQN"}, next_state="IQN",
-                leakage_states=LEAKAGE_STATES)
+                leakage_states=LEAKAGE_STATES, quiescent="!CLK&!Q&Q_N")
