@@ -196,9 +196,9 @@ HAND_FACTOR = 1.5
 
 
 def hand_estimate(case):
-    """C times the voltage X may gain before Q leaves its 10% band, over the leakage into X, each the mean of both ends."""
+    """C times the voltage X may gain before Q leaves its 5% band, over the leakage into X, each the mean of both ends."""
     sweep = case["sweep"]
-    limit = 0.9 * case["vdd"]
+    limit = 0.95 * case["vdd"]
     for before, after in zip(sweep, sweep[1:]):
         if before["q_v"] >= limit > after["q_v"]:
             share = (before["q_v"] - limit) / (before["q_v"] - after["q_v"])
@@ -207,7 +207,7 @@ def hand_estimate(case):
             devices = before["devices_f"] + share * (after["devices_f"] - before["devices_f"])
             break
     else:
-        raise ValueError("Q stays within 10% of the supply over the whole sweep of X")
+        raise ValueError("Q stays within 5% of the supply over the whole sweep of X")
     start = sweep[0]
     if start["x_v"] != 0 or start["leakage_a"] <= 0 or leak <= 0:
         raise ValueError("the sweep must start at X = 0 V and take current from X throughout")
@@ -226,11 +226,11 @@ def test_shortest_hold_against_the_hand_estimate():
 
 
 def test_hand_estimate_of_a_hand_case():
-    # Q crosses 1.08 V at X = 0.46 V, where 100 pA has fallen to 54 pA, so 2 fF over a mean of 77 pA
+    # Q crosses 1.14 V at X = 0.43 V, where 100 pA has fallen to 57 pA, so 2 fF over a mean of 78.5 pA
     sweep = [{"x_v": 0.1 * k, "q_v": 1.2 if k < 5 else 1.0, "leakage_a": 100e-12 - 10e-12 * k, "devices_f": 1.5e-15}
              for k in range(7)]
     case = {"vdd": 1.2, "wiring_f": 0.5e-15, "sweep": sweep}
-    assert hand_estimate(case) == pytest.approx(2e-15 * 0.46 / 77e-12)
+    assert hand_estimate(case) == pytest.approx(2e-15 * 0.43 / 78.5e-12)
 
 
 @pytest.mark.parametrize("change", ["no crossing", "leak out", "late start"])

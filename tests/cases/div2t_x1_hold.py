@@ -4,10 +4,10 @@
 # operating points of one DIV2T_X1 with CLK held low and X forced by a source:
 # the current that the source takes from X (the net leakage into the floating
 # node), Q's level, and the capacitances of the devices on X, at each forced
-# level from X's start to past the level where Q leaves its 10% band. Run it from
+# level from X's start to past the level where Q leaves its 5% band. Run it from
 # the project's root with the netlist, the corner and the bench's figure:
 #   python3 tests/cases/div2t_x1_hold.py build/extracted/DIV2T_X1.spice ss \
-#       --hold-s 1.23e-5 --run "signoff sim at commit ..."
+#       --hold-s 1.59e-5 --run "signoff sim ... at commit ..."
 
 import argparse
 import json
