@@ -81,3 +81,31 @@ def test_cells_without_a_quiescent_state_leave_out_the_mean():
 def test_quiescent_state_missing_from_the_leakage_fails(plan):
     with pytest.raises(char.CharError, match="is not among its leakage states"):
         char.quiescent_power(plan, states(20.0, 40.0)[1:])
+
+
+def period_results(name, bottoms, bounds=("1.6e-10", "3.0e-10")):
+    results = {}
+    for slew, bottom, bound in zip(char.SLEWS_NS, bottoms, bounds):
+        results |= {(name, "min_period", f"{slew}", "top"): "1", (name, "min_period", f"{slew}", "bottom"): bottom,
+                    (name, "min_period", f"{slew}", "bound"): bound}
+    return results
+
+
+@pytest.mark.parametrize("bottoms, expected", [(("0", "0"), 0.30), (("0", "1"), 0.16), (("1", "0"), 0.30)])
+def test_min_period_leaves_out_a_search_that_passes_at_its_floor(plan, bottoms, expected):
+    results = period_results(plan.name, bottoms)
+    periods = [char.search_bound(results, f"{plan.name} min_period", slew) for slew in char.SLEWS_NS[:2]]
+    assert char.min_period(plan, results, periods) == pytest.approx(expected)
+
+
+def test_min_period_that_passes_at_every_floor_fails(plan):
+    results = period_results(plan.name, ("1", "1"))
+    with pytest.raises(char.CharError, match="passes at the floor of every search"):
+        char.min_period(plan, results, [0.16, 0.30])
+
+
+def test_min_period_without_its_bottom_fails(plan):
+    results = period_results(plan.name, ("0", "0"))
+    del results[(plan.name, "min_period", "0.08", "bottom")]
+    with pytest.raises(char.CharError, match="no DIV2T_X1 min_period 0.08 bottom"):
+        char.min_period(plan, results, [0.16, 0.30])

@@ -596,6 +596,19 @@ def leakage_figures(plan, results, vdd):
     return states
 
 
+def min_period(plan, results, periods):
+    """The slowest period over the searched slews, leaving out a search that passes at its floor.
+
+    Such a search ends at 2.2 times the ramp, a bound of the ramp and not of the
+    cell, as DIV2T_X1 shows at a transition of 0.08 ns.
+    """
+    kept = [period for slew, period in zip(SLEWS_NS, periods)
+            if number(results, (plan.name, "min_period", f"{slew}", "bottom")) < 0.5]
+    if not kept:
+        raise CharError(f"{plan.name} min_period passes at the floor of every search")
+    return measure.slowest(kept)
+
+
 def quiescent_power(plan, leakage):
     """The leakage in pW that the edge energies leave out: the mean of the states, or the state plan.quiescent names.
 
@@ -638,7 +651,7 @@ def cell_data(plan, run_dir, results, corner):
         "fall_capacitance_pf": mean(tables[("CLK", "fall_capacitance")]),
         "min_pulse_width_high_ns": [search_bound(results, f"{plan.name} mpw_high", s) for s in SLEWS_NS],
         "min_pulse_width_low_ns": [search_bound(results, f"{plan.name} mpw_low", s) for s in SLEWS_NS],
-        "min_period_ns": measure.slowest(periods),
+        "min_period_ns": min_period(plan, results, periods),
         "internal_energy_pj": {"rise": [0.0] * len(SLEWS_NS),
                                "fall": [row[0] for row in tables[("CLK", "fall_energy")]]},
     }
