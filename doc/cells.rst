@@ -933,3 +933,65 @@ failed at 6.68 GHz, where trial 7's passed. Trial 1 passed at
 4.5 GHz and failed at 4.75 and 5.0 GHz by the 2% rule, then passed again at 5.25
 and 5.5 GHz. XN3 at 0.40 um is too wide for a contact on the NMOS channel's
 track, which is why its contact hangs just below the band.
+
+Lowest clock rate
+~~~~~~~~~~~~~~~~~
+
+DIV2T_X1 keeps its state only while the clock moves. While CLK stays at one level,
+one node of the loop floats and holds its level on its own capacitance, so a
+clock that stops for longer than the hold time loses the count. The lowest clock
+rate, fmin, is 1 / (2 t_hold), where t_hold is the shortest of four clock stops
+of the toggle bench tog_div2t_x1: CLK low and CLK high, each with Q low and with
+Q high (doc/characterisation.rst gives the method). The specification asks for
+an fmin of at most 5 MHz at ss (row div2t_x1_fmin).
+
+The table gives the longest stop that each state holds, from ``signoff sim`` of
+tog_div2t_x1 at commit b370f9f on this machine: the extracted layout at both
+corners (build/sim_extracted) and the hand schematic at each corner
+(build/sim_schematic_tt and build/sim_schematic_ss, ``--schematic``).
+
+.. list-table:: Clock stops of DIV2T_X1
+   :header-rows: 1
+
+   * - Stop
+     - tt extracted
+     - ss extracted
+     - tt schematic
+     - ss schematic
+   * - CLK low, Q low
+     - 1 ms or more
+     - 1 ms or more
+     - 1 ms or more
+     - 1 ms or more
+   * - CLK low, Q high
+     - 110.9 us
+     - 15.9 us
+     - 96.9 us
+     - 14.1 us
+   * - CLK high, Q low
+     - 220.7 us
+     - 30.0 us
+     - 185.2 us
+     - 25.8 us
+   * - CLK high, Q high
+     - 1 ms or more
+     - 1 ms or more
+     - 1 ms or more
+     - 1 ms or more
+   * - fmin
+     - 4.5 kHz
+     - 31.5 kHz
+     - 5.2 kHz
+     - 35.5 kHz
+
+The cell meets the row by a factor of more than 150 at ss. The shortest stop is
+CLK low with Q high at both corners. There X floats low, P4's leakage raises it,
+and the stop is lost where Q's inverter leaves its 5% band. With CLK high and Q
+low, B floats low and P3's leakage raises it until N5 pulls X down. In the other
+two states the floating node leaks toward the level it already holds, so they
+last the full 1 ms of the search, and a DC operating point holds them. A cell
+whose clock stays high for good settles with B near half the supply, where P4,
+N4 and N5 all conduct (the Liberty's leakage for CLK&Q&!Q_N). The extracted cell
+holds about 13% longer than the schematic, because its 1.3 fF of wiring on X adds
+to the devices' 2.7 fF. A hand estimate of X's charge over its leakage (4.0 fF
+times 0.49 V over 144 pA, 13.6 us at ss) lies within 17% of the bench.

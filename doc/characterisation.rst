@@ -98,8 +98,9 @@ How each figure is measured
      - Continuous toggling at 50% duty cycle, with the same 6-step geometric bisection
        between 2.2 times the ramp and 2 ns. A period passes when Q alternates on the
        samples taken before rising edges 7 to 11. The Liberty holds the worst of the
-       periods found at CLK transitions of 0.02 and 0.08 ns. At slower transitions the
-       ramp itself sets the period, and the pulse-width tables govern.
+       periods found at CLK transitions of 0.02 and 0.08 ns. A search that passes at
+       its floor is left out, since it bounds the ramp and not the cell. At slower
+       transitions the ramp itself sets the period, and the pulse-width tables govern.
 
 Cells with a reset
 ------------------
@@ -147,6 +148,76 @@ like CLK's.
 An unknown clear pin, a state that leaves an input unset, or a recovery or removal
 search that passes at its bottom stops ``dl char`` with one error line, as the
 other failures do.
+
+The TSPC divider
+----------------
+
+DIV2T_X1 is characterised as DIV2S_X1 is, on the same grid and with the same
+searches. Its nodes A, B and X are dynamic, so a state with the clock held lasts
+only as long as the floating node keeps its charge (the lowest clock rate below),
+and the leakage states are chosen with that in mind.
+
+A DC operating point with CLK held is the cell long after its clock stopped. It
+holds two of the four states. With CLK low and Q low, X floats high and its own
+leakage keeps it near the supply. With CLK high and Q high, X is held low through
+N4 and N5, and B settles near half the supply, where P4 and N5 both conduct. In
+the other two states the floating node (X low with CLK low, B low with CLK high)
+drifts until Q flips, so the operating point lands in the held state of the same
+CLK level. The Liberty therefore lists the two held states, each from its
+operating point started from the state's levels, and ``cell_leakage_power`` is
+their mean. The check that each operating point has both outputs at their rails
+stays as for the other cells.
+
+Toggle bench and lowest clock rate
+----------------------------------
+
+The toggle bench tog_div2t_x1 measures DIV2T_X1 under the drive and load of
+tog_div2sr_x1: a kit inverter on its own supply into CLK, and the CLK pin of a
+second DIV2T_X1 plus 2 fF on Q. It prints fmax_ghz, energy_fj at a 1 GHz clock
+and energy_check_pct as the other toggle benches do, through benches/tog_post.py.
+The rate's bisection runs from half to 4 times the kit flop's anchor rate (1.6
+to 12.8 GHz at tt, 0.875 to 7 GHz at ss) in 6 steps.
+
+fmin_mhz is 1 / (2 t_hold), where t_hold is the longest time the clock may stay
+at one level. The bench stops the clock four times: at each level, once with Q
+low and once with Q high. A second copy of the cell with the same load is
+clocked at 50 MHz by an ideal source with 100 ps edges. The clock stops after the
+fourth or the fifth rising edge, in the high or the low phase, and after the stop
+it runs on for five more cycles. A stop is held when Q stays within 5% of its
+rail from before the stop to the edge that ends it, and Q then takes the opposite
+level, the same level, the opposite and the same again after the next four
+rising edges (within 10% of the rail, sampled at the falling edge after each).
+For each stop, a geometric bisection of 10 steps between 1 ns and 1 ms finds the
+longest stop held, after checking that 1 ns is held. The result is the held end,
+within 1.4% of the true limit. A stop held for the full 1 ms reports 1 ms.
+t_hold is the shortest of the four. The post script prints no fmin where any stop
+loses its state at 1 ns, and fails where a stop is missing or reported twice. The
+figures of each stop are in doc/cells.rst.
+
+Each stop's run halts where Q leaves its 5% band, and the trial counts as lost.
+Past that point, Q's inverter and the first stage pass slowly through their gain
+while the time step is nanoseconds long, and ngspice stalled there. ngspice
+reports the halt as a pause or, where it falls inside a time point's iterations,
+as too many iterations without convergence. The measures of Q after the stop
+then find nothing, which the bench lists in may_fail. The stops run with the
+toggle setup's supplies at 0 V, so that its own cells, whose clock no longer
+runs, do not stall the time step when their dynamic nodes give way. The time step
+may grow to 1/4000 of the stop. The deck runs with ``reltol=1e-4``, because the
+level B is left at after a rising edge depends on a race with X and moved by
+0.1 V at the default tolerance. The toggle figures are measured with the same
+options.
+
+The hand estimate of tests/test_tog_fmin.py checks the shortest stop, CLK low
+with Q high, where X floats low and leaks up. It takes the capacitance on X (the
+devices' gate, overlap and junction capacitance from ngspice operating points,
+and the extracted wiring), times the voltage X may gain before Q leaves its 5%
+band, over the mean leakage into X at both ends of that range.
+tests/cases/div2t_x1_hold.py writes its inputs from operating points of the
+extracted cell with X forced by a source, and the test holds the bench's t_hold
+within a factor of 1.5 of the estimate. At ss, the extracted netlist of commit
+d8b275e gives 4.0 fF on X (1.3 fF of it wiring), a margin of 0.49 V and 144 pA of
+mean leakage, so 13.6 us, against the bench's 15.9 us at commit b370f9f (a ratio of
+1.17).
 
 Cross-check of the figures that signoff does not simulate
 ---------------------------------------------------------
@@ -242,6 +313,46 @@ Liberty equal those above. The energy cross-check is not run for DIV2SR_X1.
      - 92.4 pW
      - 521 pW
 
+DIV2T_X1's figures below are read from the Liberty that ``dl char`` wrote from
+commit 3d8f289 on this machine, committed as a047a7b. DIV2S_X1's and DIV2SR_X1's
+cells in that Liberty equal those above. The energy cross-check is not run for
+DIV2T_X1.
+
+.. list-table:: DIV2T_X1
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+   * - CLK capacitance (rise, fall)
+     - 3.75 fF, 3.95 fF
+     - 3.68 fF, 3.85 fF
+   * - min_period
+     - 0.162 ns
+     - 0.341 ns
+   * - Minimum pulse width of CLK high, low at 0.02 ns transition
+     - 0.055 ns, 0.043 ns
+     - 0.077 ns, 0.060 ns
+   * - CLK to Q rise, Q fall at 0.02 ns and 1 fF
+     - 0.085 ns, 0.115 ns
+     - 0.136 ns, 0.182 ns
+   * - Leakage, CLK low and Q low
+     - 19.7 nW
+     - 1.28 nW
+   * - Leakage, CLK high and Q high
+     - 6.49 uW
+     - 2.57 uW
+
+The typical min_period comes from the search at a transition of 0.02 ns, since
+the one at 0.08 ns passes at its floor of 0.293 ns. At 0.64 ns the search for the
+least low pulse passes at its floor too, so that entry is the floor (0.056 ns at
+typ). The leakage with CLK high is the current through P4, N4 and N5 with B near
+half the supply (0.63 V at typ), and it is less at slow because of the lower
+supply. With CLK low, X settles 0.23 V below the supply at typ and 0.05 V below at
+slow, so Q's PMOS conducts slightly at typ, and that state too draws more at typ
+than at slow. The edge energies take out only the CLK low state's leakage, since
+the clocked cell never draws the CLK high state's current.
+
 Time
 ----
 
@@ -250,4 +361,6 @@ not shorten it. Inside the CI runs of doc/ci.rst it took 136 s on 2 cores (commi
 4cf3034) and 163 s on 8 cores (commit 0af3b02), for DIV2S_X1 alone. With
 DIV2SR_X1 and its reset searches it took 9 min 16 s at commit a156ee8 and
 10 min 14 s at commit 55d326a on two cores of this machine (``taskset -c 6,7``),
-outside CI, with other simulations running on the other cores.
+outside CI, with other simulations running on the other cores. With DIV2T_X1 as
+well it took 5 min 12 s at commit 3d8f289 on two cores (``taskset -c 5,6``),
+with other simulations on the other cores.
