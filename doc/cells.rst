@@ -942,8 +942,9 @@ one node of the loop floats and holds its level on its own capacitance, so a
 clock that stops for longer than the hold time loses the count. The lowest clock
 rate, fmin, is 1 / (2 t_hold), where t_hold is the shortest of four clock stops
 of the toggle bench tog_div2t_x1: CLK low and CLK high, each with Q low and with
-Q high (doc/characterisation.rst gives the method). The specification asks for
-an fmin of at most 5 MHz at ss (row div2t_x1_fmin).
+Q high (Characterisation, section Toggle bench and lowest clock rate, gives the
+method). The specification asks for an fmin of at most 5 MHz at ss (row
+div2t_x1_fmin).
 
 The table gives the longest stop that each state holds, from ``signoff sim`` of
 tog_div2t_x1 at commit b370f9f on this machine: the extracted layout at both

@@ -192,7 +192,7 @@ longest stop held, after checking that 1 ns is held. The result is the held end,
 within 1.4% of the true limit. A stop held for the full 1 ms reports 1 ms.
 t_hold is the shortest of the four. The post script prints no fmin where any stop
 loses its state at 1 ns, and fails where a stop is missing or reported twice. The
-figures of each stop are in doc/cells.rst.
+figures of each stop are in Cells, section Lowest clock rate.
 
 Each stop's run halts where Q leaves its 5% band, and the trial counts as lost.
 Past that point, Q's inverter and the first stage pass slowly through their gain
