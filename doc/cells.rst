@@ -828,10 +828,12 @@ Figures
 The table puts the figures of the toggle bench tog_div2t_x1 on the hand schematic
 (``signoff sim signoff/dual-latch.toml tog_div2t_x1 --schematic``, no wiring and
 no junction areas) beside those on the extracted layout (``signoff sim``). Both
-were run at commit 3f16d75 of this cell's branch with the bench of commit b6216b5
-of the bench's branch, which is not yet part of this branch. That version of the
-bench stops in its clock-stop part, after the rate and energy, so signoff sim
-gave no row a value. The figures are the ``tog:`` lines of its ngspice logs.
+were run at commit c1d69d7 of this cell's branch with the bench and post script
+of commit 1687c25 of the bench's branch, which is not yet part of this branch.
+On the schematic at ss, the clock-stop run stopped with too small a time step at
+P1, which has almost no capacitance without junction areas. The schematic's ss
+rate and energy are therefore the ``tog:`` lines of its ngspice log, and its fmin
+was not measured.
 
 .. list-table:: DIV2T_X1 in tog_div2t_x1, schematic and extracted
    :header-rows: 1
@@ -848,25 +850,32 @@ gave no row a value. The figures are the ``tog:`` lines of its ngspice logs.
      - 4.16 GHz
    * - Energy per output cycle at a 1 GHz clock
      - 33.3 fJ
-     - 41.0 fJ
+     - 40.9 fJ
      - 26.2 fJ
      - 32.9 fJ
+   * - Energy check
+     - 0.18%
+     - -0.26%
+     - not measured
+     - -0.33%
+   * - fmin
+     - 4.5 kHz
+     - 4.0 kHz
+     - not measured
+     - 29 kHz
 
-The extracted cell meets the rate rows (5.1 GHz at tt, 2.8 GHz at ss) and the
-energy rows (55 fJ at tt, 45 fJ at ss), and misses the stretch rows for rate and
-energy (9 GHz and 20 fJ at tt). Its area, 25.4 um2 by signoff's figure, meets
-the area row and its stretch (52.6 um2 and 29 um2). The drawing costs 23% more energy at tt and 26% at ss. The schematic reports a
-lower rate than the drawing because of the state-dependent clock load described
-under Layout. On the schematic, Q's rising edges alternate by 2.0 to 2.9% of the
-clock period from 6.25 to 7 GHz at tt, and the drawing's coupling between CLK and
-X offsets part of that (ngspice runs of a deck with the bench's drive and load).
+The extracted cell meets every binding row of the bench: the rate rows (5.1 GHz
+at tt, 2.8 GHz at ss), the energy rows (55 fJ at tt, 45 fJ at ss), the energy
+check (within 2%) and fmin at ss (at most 5 MHz). It misses the stretch rows for
+rate and energy (9 GHz and 20 fJ at tt). Its area, 25.4 um2 by signoff's figure,
+meets the area row and its stretch (52.6 um2 and 29 um2). The drawing costs 23%
+more energy at tt and 25% at ss.
 
-The bench's lowest rate, fmin, was not measured, since that version of the bench
-stops before it. In separate ngspice runs at ss on the extracted netlist of
-commit 3f16d75, with an ideal 50 MHz clock of 0.1 ns edges and 2 fF on Q, the
-cell kept its state through a stop of 10 us with CLK low and with CLK
-high, each with Q low and with Q high, and then counted on. That puts fmin at
-50 kHz or less, below the row's 5 MHz.
+The schematic reports a lower rate than the drawing because of the
+state-dependent clock load described under Layout. On the schematic, Q's rising
+edges alternate by 2.0 to 2.9% of the clock period from 6.25 to 7 GHz at tt, and
+the drawing's coupling between CLK and X offsets part of that (ngspice runs of a
+deck with the bench's drive and load).
 
 Sizes tried
 ~~~~~~~~~~~
@@ -876,7 +885,7 @@ and 8 are drawings, each run through DRC and LVS. Trials 3 to 6 are the extracte
 netlist of trial 2 with device widths edited and its wiring and junctions kept,
 so they only guided the choice. Trial 1 was measured with the bench deck of
 commit b6216b5 run by hand on its extracted netlist, trials 2, 7 and 8 with
-``signoff sim``, and trials 3 to 6 with the same hand runs as trial 1. Widths are
+``signoff sim`` of that bench, and trials 3 to 6 with the same hand runs as trial 1. Widths are
 NMOS / PMOS in um, and the third stage is 0.40 / 0.50 and the Q_N inverter
 0.22 / 0.30 throughout.
 
