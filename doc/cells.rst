@@ -739,9 +739,9 @@ Layout
 The cell is 7 sites wide (3.36 um by 7.56 um, 25.4 um2) on the double-height
 template described in Cell template, and is drawn by the same compact rules as
 DIV2S_X1. The lower row holds the second and third stages, whose four NMOS form
-one diffusion strip of nine columns. The upper row holds the first stage, the Q driver and the Q_N
-inverter, with a diffusion break after the Q_N inverter. The first stage sits in
-the upper row beside the Q driver because both are gated by X.
+one diffusion strip of nine columns. The upper row holds the first stage, the Q
+driver and the Q_N inverter, with a diffusion break after the Q_N inverter. The
+first stage sits in the upper row beside the Q driver because both are gated by X.
 
 .. list-table:: Rows, left to right (columns 0.285 um apart, the upper row's break 0.51 um)
    :header-rows: 1
@@ -786,13 +786,13 @@ bench's drive and load). The drawing of this guide couples CLK and A by 0.19 fF.
 
 The cell's extracted wiring, signoff's figure DIV2T_X1.wiring_fF, is bounded by a
 goal of at most 6.375 fF in signoff/dual-latch.toml. That is the compact estimate
-of 5.1 fF (0.7 fF on each of the three wired inner nets A, B and X, 1.0 fF on
-each of the three pin nets) with a quarter more. N2, N4 and P1 have no wire and are not
+of 5.1 fF (0.7 fF on each of the three wired inner nets A, B and X, 1.0 fF on each
+of the three pin nets) with a quarter more. N2, N4 and P1 have no wire and are not
 counted. The table gives the capacitance on each net in signoff's extracted
 netlist of commit 3f16d75 (``signoff run --only
-drc,lvs,pex,lef,abutment,original,logic,goals``, which passed the goal at
-4.51 fF). A coupling between two signal nets counts on
-both, so the column adds up to more than the total.
+drc,lvs,pex,lef,abutment,original,logic,goals``, which passed the goal at 4.51
+fF). A coupling between two signal nets counts on both, so the column adds up to
+more than the total.
 
 .. list-table:: Extracted wiring by net (fF)
    :header-rows: 1
