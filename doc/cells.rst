@@ -882,11 +882,11 @@ Sizes tried
 
 The drawing and widths of this guide came from the trials below. Trials 1, 2, 7
 and 8 are drawings, each run through DRC and LVS. Trials 3 to 6 are the extracted
-netlist of trial 2 with device widths edited and its wiring and junctions kept,
-so they only guided the choice. Trial 1 was measured with the bench deck of
-commit b6216b5 run by hand on its extracted netlist, trials 2, 7 and 8 with
-``signoff sim`` of that bench, and trials 3 to 6 with the same hand runs as trial 1. Widths are
-NMOS / PMOS in um, and the third stage is 0.40 / 0.50 and the Q_N inverter
+netlist of trial 2 with device widths edited and its wiring and junctions kept, so
+they only guided the choice. Trial 1 was measured with the bench deck of commit
+b6216b5 run by hand on its extracted netlist, trials 2, 7 and 8 with ``signoff
+sim`` of that bench, and trials 3 to 6 with the same hand runs as trial 1. Widths
+are NMOS / PMOS in um, and the third stage is 0.40 / 0.50 and the Q_N inverter
 0.22 / 0.30 throughout.
 
 .. list-table:: Trials
