@@ -903,8 +903,8 @@ are NMOS / PMOS in um, and the third stage is 0.40 / 0.50 and the Q_N inverter
      - 4.53 GHz, 40.6 fJ
      - 2.82 GHz, 32.6 fJ
    * - 2
-     - The drawing of this guide (commit 11a2a54) with trial 1's widths
-       (4.45 fF of wiring)
+     - XN2's contact above the PMOS strip and A's line at the cell's edge, as
+       in this guide (commit 11a2a54), with trial 1's widths (4.45 fF of wiring)
      - 5.50 GHz, 37.3 fJ
      - 3.43 GHz, 30.0 fJ
    * - 3
