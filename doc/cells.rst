@@ -958,7 +958,10 @@ div2t_x1_fmin).
 The table gives the longest stop that each state holds, from ``signoff sim`` of
 tog_div2t_x1 at commit b370f9f on this machine: the extracted layout at both
 corners (build/sim_extracted) and the hand schematic at each corner
-(build/sim_schematic_tt and build/sim_schematic_ss, ``--schematic``).
+(build/sim_schematic_tt and build/sim_schematic_ss, ``--schematic``). That bench
+halts each stop where Q leaves a 5% band, which also ends the stalled time step of
+the schematic at ss, so its fmin differs from the Figures table above, which was
+run with the bench of commit 1687c25 and a 10% band.
 
 .. list-table:: Clock stops of DIV2T_X1
    :header-rows: 1
