@@ -244,3 +244,29 @@ def test_hand_estimate_of_an_unusable_sweep_fails(change):
         sweep = sweep[1:]
     with pytest.raises(ValueError):
         hand_estimate({"vdd": 1.2, "wiring_f": 0.0, "sweep": sweep})
+
+
+def test_bench_finds_the_hold_of_a_stand_in(tmp_path):
+    # Stand-in latches whose held high level leaves Q's 5% band 6.36 us into a stop
+    # and whose held low level stays, so the stops with Q high end at 6.36 us less
+    # the 5 ns before the restart that the bench watches
+    deck = DECK.read_text().splitlines()
+    standins = Path(__file__).parent / "cases" / "tog_div2t_standins.sp"
+    (tmp_path / "deck.sp").write_text("\n".join([deck[0], ".param vdd=1.2", f".include {standins}", *deck[1:]]) + "\n")
+    print("stops: ngspice on the deck with stand-in cells")
+    with open(tmp_path / "run.log", "w") as log:
+        ran = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT,
+                             stdin=subprocess.DEVNULL, timeout=300)
+    assert ran.returncode == 0, (tmp_path / "run.log").read_text()[-2000:]
+    stops = post.deck_results(tmp_path)["drive"]["stops"]
+    for (clock, output), stop in stops.items():
+        print(f"stops: CLK {clock}, Q {output}: {stop}")
+        assert stop["held"]
+        if output == "low":
+            assert stop["top"] and stop["seconds"] == pytest.approx(1e-3)
+        else:
+            assert not stop["top"] and 0.98 * 6.355e-6 <= stop["seconds"] <= 6.355e-6
+
+    done = run_post(tmp_path, "drive", "--fmin")
+    assert done.returncode == 0, done.stderr
+    assert results(done.stdout)["fmin_mhz"] == pytest.approx(1 / (2 * 6.3e-6) * 1e-6, rel=0.01)
