@@ -197,9 +197,11 @@ figures of each stop are in Cells, section Lowest clock rate.
 Each stop's run halts where Q leaves its 5% band, and the trial counts as lost.
 Past that point, Q's inverter and the first stage pass slowly through their gain
 while the time step is nanoseconds long, and ngspice stalled there. ngspice
-reports the halt as a pause or, where it falls inside a time point's iterations,
-as too many iterations without convergence. The measures of Q after the stop
-then find nothing, which the bench lists in may_fail. The stops run with the
+reports most halts as a pause and some as too many iterations without
+convergence. In the runs of commit b370f9f each of the latter fell in a trial
+longer than its stop's final result, where the state was lost anyway. The
+measures of Q after the stop then find nothing, which the bench lists in
+may_fail. The stops run with the
 toggle setup's supplies at 0 V, so that its own cells, whose clock no longer
 runs, do not stall the time step when their dynamic nodes give way. The time step
 may grow to 1/4000 of the stop. The deck runs with ``reltol=1e-4``, because the
