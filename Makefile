@@ -5,7 +5,7 @@ BIN := $(VENV)/bin
 CELLS := DIV2S_X1 DIV2SR_X1 DIV2T_X1
 CONFIG := signoff/dual-latch.toml
 SCHEMATIC_OUT := build/signoff/schematic
-SCHEMATIC_BENCHES := tog_div2s_x1 tog_div2sr_x1
+SCHEMATIC_BENCHES := tog_div2s_x1 tog_div2sr_x1 tog_div2t_x1
 
 # Run a step and report its wall time
 define timed

@@ -19,7 +19,7 @@ module fbdiv (
     );
 
     // Divide by 16, the last stage cleared with the retiming flop
-    DIV2S_X1  u_stage0 (.CLK(clk_gated),  .Q(stage_q[0]), .Q_N());
+    DIV2T_X1  u_stage0 (.CLK(clk_gated),  .Q(stage_q[0]), .Q_N());
     DIV2S_X1  u_stage1 (.CLK(stage_q[0]), .Q(stage_q[1]), .Q_N());
     DIV2S_X1  u_stage2 (.CLK(stage_q[1]), .Q(stage_q[2]), .Q_N());
     DIV2SR_X1 u_stage3 (.CLK(stage_q[2]), .RESET_B(rst_n), .Q(stage_q[3]), .Q_N());

@@ -21,10 +21,10 @@ module DIV2SR_X1 (Q, Q_N, CLK, RESET_B);
 
 	// Timing
 	specify
-		(posedge CLK => (Q : Q_N)) = (0.2369, 0.2798);
+		(posedge CLK => (Q : Q_N)) = (0.2369, 0.2799);
 		(negedge RESET_B => (Q : 1'b0)) = 0.3203;
-		(posedge CLK => (Q_N : Q)) = (0.4542, 0.4041);
-		(negedge RESET_B => (Q_N : 1'b0)) = 0.4925;
+		(posedge CLK => (Q_N : Q)) = (0.4545, 0.4043);
+		(negedge RESET_B => (Q_N : 1'b0)) = 0.4927;
 	endspecify
 
 endmodule

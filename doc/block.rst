@@ -1,8 +1,8 @@
 The fbdiv block
 ===============
 
-fbdiv is the routed test block of dual-latch, a PLL feedback divider. Three DIV2S_X1
-and a DIV2SR_X1 in series divide a gated input clock by 16, and a kit flop retimes
+fbdiv is the routed test block of dual-latch, a PLL feedback divider. A DIV2T_X1,
+two DIV2S_X1 and a DIV2SR_X1 in series divide a gated input clock by 16, and a kit flop retimes
 the last stage's output to the input clock. The block places the double-height
 library cells among the kit's sg13g2_stdcell rows and routes them with
 OpenROAD-flow-scripts, so that the ``routed`` check of signoff can run the kit's DRC
@@ -35,7 +35,10 @@ Ports
 
 The DIV2S_X1 stages have no reset and start in an unknown state, so ``div_out``
 has an unknown phase against ``clk_in`` after power-up. ``rst_n`` holds the last
-stage's Q low, so ``div_raw`` and ``div_out`` stay low while it is asserted.
+stage's Q low, so ``div_raw`` and ``div_out`` stay low while it is asserted. The
+first stage, DIV2T_X1, is dynamic. If ``en`` holds the clock off for longer than the
+stage keeps its state (about 16 us at the slow corner, doc/cells.rst), the stage may
+lose its phase, which again leaves ``div_out`` with an unknown phase.
 
 Instances
 ---------
@@ -50,9 +53,14 @@ tree and filler cells.
      - Instances
      - Role
      - Added by
+   * - DIV2T_X1
+     - ``u_stage0``
+     - First stage of the divide-by-2 chain, on the fastest clock. Each stage's Q
+       drives the next stage's CLK.
+     - fbdiv.v
    * - DIV2S_X1
-     - ``u_stage0`` to ``u_stage2``
-     - Divide-by-2 chain. Each stage's Q drives the next stage's CLK.
+     - ``u_stage1`` and ``u_stage2``
+     - Middle stages of the chain
      - fbdiv.v
    * - DIV2SR_X1
      - ``u_stage3``
@@ -87,7 +95,8 @@ Running the flow
 ----------------
 
 Run ``make block`` from the project's root. It needs the GDS of each library cell
-in the block (``build/gds/DIV2S_X1.gds`` and ``build/gds/DIV2SR_X1.gds``), which
+in the block (``build/gds/DIV2S_X1.gds``, ``build/gds/DIV2SR_X1.gds`` and
+``build/gds/DIV2T_X1.gds``), which
 ``make cells`` writes, and OpenROAD-flow-scripts in ``$FLOW_HOME``. The
 target removes ``build/block`` and runs the flow for ihp-sg13g2 from a clean state
 with as many threads as ``nproc`` reports. The flow's steps (synth, floorplan, place,
@@ -127,11 +136,13 @@ The flow reads the project's views where they are built, and never copies them.
    * - Setting
      - Value
    * - LEF
-     - ``lef/dual_latch.lef`` (site ``DLSite``), ``lef/DIV2S_X1.lef`` and ``lef/DIV2SR_X1.lef``
+     - ``lef/dual_latch.lef`` (site ``DLSite``), ``lef/DIV2S_X1.lef``, ``lef/DIV2SR_X1.lef`` and
+       ``lef/DIV2T_X1.lef``
    * - Liberty
      - ``lib/dual_latch_typ_1p20V_25C.lib`` and ``lib/dual_latch_slow_1p08V_125C.lib``
    * - GDS
-     - ``build/gds/DIV2S_X1.gds`` and ``build/gds/DIV2SR_X1.gds``
+     - ``build/gds/DIV2S_X1.gds``, ``build/gds/DIV2SR_X1.gds`` and
+       ``build/gds/DIV2T_X1.gds``
    * - Corners
      - slow and typ
    * - Additional site
@@ -183,26 +194,26 @@ such cell up by one kit row in a copy of the database
      - Kit rows
      - Rails bottom, middle, top
    * - ``u_stage0``
-     - DIV2S_X1
-     - (30.24, 60.48)
+     - DIV2T_X1
+     - (33.12, 60.48)
      - MX
      - 10 and 11
      - VSS, VDD, VSS
    * - ``u_stage1``
      - DIV2S_X1
-     - (19.68, 60.48)
+     - (28.80, 60.48)
      - MX
      - 10 and 11
      - VSS, VDD, VSS
    * - ``u_stage2``
      - DIV2S_X1
-     - (24.48, 52.92)
+     - (19.68, 52.92)
      - R0
      - 8 and 9
      - VSS, VDD, VSS
    * - ``u_stage3``
      - DIV2SR_X1
-     - (25.44, 60.48)
+     - (20.64, 60.48)
      - MX
      - 10 and 11
      - VSS, VDD, VSS
@@ -224,9 +235,9 @@ corner, and the constraints therefore use 2.5 ns.
 After the flow, ``block/min_period.tcl`` times the routed block at the slow corner
 with OpenSTA's ``report_check_types -min_period`` and fails if a clock pin runs
 faster than the ``min_period`` of its Liberty. In the run below ``u_stage0/CLK``
-had 2.5 ns against 0.55 ns, a slack of 1.95 ns. ``make block`` then runs the same
-check with ``tests/cases/fbdiv_fast.sdc``, whose 0.54 ns clock is too fast, and
-fails unless the check refuses it.
+(DIV2T_X1) had 2.5 ns against 0.34 ns, a slack of 2.16 ns. ``make block`` then runs
+the same check with ``tests/cases/fbdiv_fast.sdc``, whose 0.33 ns clock is too fast
+for that stage, and fails unless the check refuses it.
 
 ``rst_n`` is timed on ``clk_in`` like the other inputs, so its release at
 ``u_stage3/RESET_B`` is checked for recovery and removal against the rising edge of
@@ -240,9 +251,9 @@ corner too.
 Results
 -------
 
-The figures come from one run of the ``block`` target on eight cores (``nproc``
-gave 8) while other simulations ran, on the tree of the commit that put DIV2SR_X1
-into the block. The reports are under
+The figures come from one run of the ``block`` target pinned to three cores
+(``taskset -c 5,6,7``, so ``nproc`` gave 3) while other simulations ran, on the tree
+of the commit that put DIV2T_X1 into the block. The reports are under
 ``build/block/flow/reports/ihp-sg13g2/fbdiv/base`` and the figures in
 ``build/block/flow/logs/ihp-sg13g2/fbdiv/base/6_report.json``.
 
@@ -254,7 +265,8 @@ into the block. The reports are under
    * - Instances without filler
      - 17
    * - Cell area
-     - 330 um2, of which the three DIV2S_X1 take 98 um2 and the DIV2SR_X1 36 um2
+     - 323 um2, of which the DIV2T_X1 takes 25 um2, the two DIV2S_X1 65 um2 and the
+       DIV2SR_X1 36 um2
    * - Core area
      - 6786 um2
    * - Utilisation
@@ -262,9 +274,9 @@ into the block. The reports are under
    * - Worst setup slack, both corners
      - 0.94 ns
    * - Worst hold slack, both corners
-     - 0.17 ns, removal of ``u_stage3/RESET_B`` at typ
+     - 0.22 ns
    * - Violations after detailed routing
      - 0
    * - Wall time of the ``block`` target
-     - about 1 min (synth 6 s, floorplan 6 s, place 9 s, cts 7 s, route 12 s,
-       finish 11 s, then the checks)
+     - about 1 min (synth 3 s, floorplan 5 s, place 6 s, cts 6 s, route 10 s,
+       finish 9 s, then the checks)

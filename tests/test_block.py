@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).parents[1]
 STUB = Path(__file__).parent / "cases" / "flow_stub"
 STEPS = ["synth", "floorplan", "place", "cts", "route", "finish"]
-CELLS = ["DIV2S_X1", "DIV2SR_X1"]
+CELLS = ["DIV2S_X1", "DIV2SR_X1", "DIV2T_X1"]
 
 # Stand-in for openroad: passes rows.tcl and min_period.tcl, and refuses the fast
 # clock and the block with a cell moved up one row

@@ -181,7 +181,6 @@ def draw_upper(cell):
     keeper_data = x(3) + BESIDE_SUPPLY
     for y in (N_LAND_Y, P_LAND_Y):
         cell.via(row, x(0), y)
-    widen_lands(cell, row, x(0) + PIN_SHIFT)
     cell.join(row, "XN8", "XP8")
     cell.gate(row, "XP8", [(x(3), BAND_IN), (keeper_data, BAND_IN)], pad=True)
     cell.metal1(row, [(x(0), P_LAND_Y), (x(0), BAND_IN), (keeper_data, BAND_IN)])

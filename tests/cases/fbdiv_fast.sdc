@@ -1,9 +1,9 @@
-# fbdiv constraints with a clock just faster than the min_period of DIV2S_X1 at the
-# slow corner (0.551 ns in the committed Liberty)
+# fbdiv constraints with a clock just faster than the min_period of DIV2T_X1, the
+# first stage, at the slow corner (0.341 ns in the committed Liberty)
 
 current_design fbdiv
 
-set clk_period 0.54
+set clk_period 0.33
 set io_delay 0.4
 
 # Define input clock

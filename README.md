@@ -15,11 +15,12 @@ divider, sg13g2_dfrbp_1 wired as a toggle.
 |---|---|---|---|
 | DIV2S_X1 | static latch pair in CMOS with transmission-gate latches, clocked keepers and an internal clock inverter | CLK in; Q, Q_N out | drawn and characterised at typ and slow |
 | DIV2SR_X1 | DIV2S_X1 with an asynchronous active-low reset: a NAND in place of the first latch's inverter and a clocked NAND keeper in the second latch | CLK, RESET_B in; Q, Q_N out | drawn and characterised at typ and slow, misses its rate rows (doc/cells.rst) |
-| DIV2T_X1, DIV23_X1, DIV2S_X2, DIV2T_X2 | TSPC, divide-by-2/3 and X2 variants | | not built yet |
+| DIV2T_X1 | true single-phase clock (TSPC) divider, dynamic: a nine-transistor Yuan-Svensson divider with an output buffer and Q_N from Q | CLK in; Q, Q_N out | drawn and characterised at typ and slow, with its lowest clock rate from four clock stops |
+| DIV23_X1, DIV2S_X2, DIV2T_X2 | divide-by-2/3 and X2 variants | | not built yet |
 | DIV2CML_NKA, DIV2CML_KA | MOS CML blocks without and with keep-alive current | | not built yet |
 
-Q toggles on each rising edge of CLK. DIV2S_X1 has no reset and starts in an unknown
-state, which the Verilog model takes as state 0. signoff/pending lists every part of
+Q toggles on each rising edge of CLK. DIV2S_X1 and DIV2T_X1 have no reset and start
+in an unknown state, which the Verilog model takes as state 0. signoff/pending lists every part of
 the plan that is not built yet.
 
 In DIV2S_X1 the first latch is transparent while CLK is low and the second while CLK
@@ -29,6 +30,11 @@ separate inverter makes Q_N, which feeds the first latch. The cell is 9 sites wi
 (4.32 um by 7.56 um) and has 20 transistors, drawn with shared diffusion, every
 transistor against the well edge, each latch in one row and Metal2 only across the
 rows (doc/cells.rst). The schematic is cells/DIV2S_X1.spice.
+
+DIV2T_X1 is dynamic. While CLK is held low or high its inner nodes float, so it keeps
+its state only for a limited time and has a lowest clock rate, which a Liberty file
+cannot express. doc/cells.rst gives it at both corners, and `dl sheet DIV2T_X1`
+shows the specification's row for it at ss.
 
 ## What you need
 
