@@ -91,8 +91,9 @@ How each figure is measured
    * - Minimum pulse width, high and low
      - At each CLK transition, the shortest pulse after which Q still toggles, with the
        other phase long. A geometric bisection of 6 steps runs between a floor (5 ps or
-       5% of the ramp) and 1 ns, after checking that the top passes and the floor fails.
-       The result is the passing end, within 9% of the true limit. A pulse shorter than
+       5% of the ramp) and 1 ns, after checking that the top passes. The floor is not
+       checked. The result is the passing end, within 9% of the true limit, or the
+       floor itself where every step passes, which then bounds the limit from above. A pulse shorter than
        its ramp is a triangle with the same 50% points.
    * - Minimum period (``min_period`` of CLK)
      - Continuous toggling at 50% duty cycle, with the same 6-step geometric bisection
@@ -229,12 +230,20 @@ leakage and the outputs' energies again. It does not simulate ``min_period`` or 
 energy of the CLK pin, so the project checks both with a second simulation of the
 extracted cell, read from a saved waveform:
 
-- The bench ``period_div2s_x1`` (benches/period.py) runs inside ``signoff run`` at each
-  corner. DIV2S_X1 must divide by two, with steady spacing over the last 16 clock
-  cycles, at 1.05 times the ``min_period`` of the committed Liberty (row
-  div2s_x1_min_period_holds), and must not at 0.8 times (row
-  div2s_x1_min_period_tight). The rows are the project's own, in
-  signoff/dual-latch.toml.
+- The benches ``period_div2s_x1``, ``period_div2sr_x1`` and ``period_div2t_x1``
+  (benches/period.py) run inside ``signoff run`` at each corner. Each cell must
+  divide by two at a CLK transition of 0.02 ns, at 1.05 times the ``min_period`` of
+  the committed Liberty (rows CELL_min_period_holds). It divides when Q rises once
+  for every two CLK rises over the last 16 clock cycles, at a steady spacing, and
+  swings below 10% and above 90% of VDD in each of its cycles. At 0.8 times
+  ``min_period`` it must fail to divide at one of the transitions that the search
+  used, 0.02 or 0.08 ns (rows CELL_min_period_tight), since ``min_period`` is the
+  worst of the two. RESET_B is held high. The rows are the project's own, in
+  signoff/dual-latch.toml. Without the swing test, DIV2T_X1 counted as dividing at
+  0.8 times its typical ``min_period``, where its Q swings only between about 0.5
+  and 1.2 V, and at the slow corner its ``min_period`` comes from the 0.08 ns
+  search while it still divides at 0.8 times that period with a 0.02 ns
+  transition (``signoff run`` of commit 73ba624).
 - ``python -m dual_latch.crosscheck`` (run by ``make test``) compares the VDD energy
   per output cycle with the sum that the Liberty gives at the sharpest CLK
   transition and the bench's load: both rising-edge energies of Q, twice the CLK

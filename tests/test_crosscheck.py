@@ -207,3 +207,21 @@ def test_main_reports_a_point_that_cannot_run(monkeypatch, capsys):
     print(out)
     assert "crosscheck: fail  typ at 30 fF: no Liberty" in out
     assert "crosscheck: fail  nokit at 1 fF: unknown corner nokit" in out
+
+
+def swinging(low, high, period=2.0, stop=40.0):
+    time, clk = square(1.0, stop)
+    _, q = square(period, stop, phase=0.2)
+    return time, clk, np.where(q > 0, high, low)
+
+
+def test_half_swing_output_is_refused():
+    time, clk, q = swinging(0.46 * VDD, VDD)
+    assert not crosscheck.divides_by_two(time, clk, q, VDD, 4.0, 40.0)
+
+
+def test_swing_just_inside_and_just_past_each_level():
+    assert crosscheck.SWING_LOW == 0.1 and crosscheck.SWING_HIGH == 0.9
+    assert crosscheck.divides_by_two(*swinging(0.099 * VDD, 0.901 * VDD), VDD, 4.0, 40.0)
+    assert not crosscheck.divides_by_two(*swinging(0.101 * VDD, VDD), VDD, 4.0, 40.0)
+    assert not crosscheck.divides_by_two(*swinging(0.0, 0.899 * VDD), VDD, 4.0, 40.0)

@@ -12,6 +12,9 @@ from . import char, liberty, measure
 TOLERANCE = 0.04
 PERIOD_FACTORS = {"divides_above": 1.05, "divides_below": 0.8}
 
+# Q must swing past these fractions of VDD in each cycle to count as dividing
+SWING_LOW, SWING_HIGH = 0.1, 0.9
+
 # Clock the 30 fF point at 250 MHz. At 1 GHz its slow Q edges make the cell skip clock
 # edges, and at 500 MHz it still does at slow.
 ENERGY_POINTS = ((0.001, 1.0), (0.03, 4.0))
@@ -37,14 +40,22 @@ def rising_edges(time, value, level, start, stop):
 
 
 def divides_by_two(time, clk, q, vdd, start, stop):
-    """Q rises once for every two CLK rises over the window, at a steady spacing."""
+    """Q rises once for every two CLK rises over the window, at a steady spacing and with full swing."""
     clock = rising_edges(time, clk, vdd / 2, start, stop)
     output = rising_edges(time, q, vdd / 2, start, stop)
     if len(clock) < 8 or len(output) < 4:
         return False
     spacing = np.diff(output)
     period = np.mean(np.diff(clock))
-    return abs(len(clock) - 2 * len(output)) <= 1 and np.all(np.abs(spacing - 2 * period) < 0.1 * period)
+    if abs(len(clock) - 2 * len(output)) > 1 or not np.all(np.abs(spacing - 2 * period) < 0.1 * period):
+        return False
+
+    # Check that Q reaches both logic levels in each of its cycles
+    for begin, end in zip(output[:-1], output[1:]):
+        cycle = q[(time >= begin) & (time <= end)]
+        if cycle.min() > SWING_LOW * vdd or cycle.max() < SWING_HIGH * vdd:
+            return False
+    return True
 
 
 def within(measured, predicted, tolerance=TOLERANCE):
@@ -78,18 +89,26 @@ def simulate(run_dir, name, text):
 
 
 def period_figures(plan, netlist, corner, liberty, run_dir, header=None):
-    """Whether the cell divides at 1.05 and at 0.8 times its Liberty min_period."""
+    """Whether the cell divides at 1.05 and at 0.8 times its Liberty min_period.
+
+    min_period is the worst over the transitions that char searches, so the cell
+    counts as dividing at 0.8 times only if it divides at each of them."""
     run_dir = Path(run_dir)
     char.copy_spiceinit(run_dir)
     min_period = liberty_figures(liberty, plan.name)["min_period_ns"]
+    trials = {"divides_above": [char.SLEWS_NS[0]], "divides_below": char.SLEWS_NS[:char.PERIOD_SLEWS]}
     figures = {}
     for name, factor in PERIOD_FACTORS.items():
         period = min_period * factor
-        text = deck(plan, netlist, corner, period, char.SLEWS_NS[0], 24, f"{name}.txt", header)
-        waves = simulate(run_dir, name, text)
-        start = (char.START_NS + 8 * period) * 1e-9
-        figures[name] = int(divides_by_two(waves["time"], waves["v(clk)"], waves["v(q)"],
-                                           corner.vdd, start, waves["time"][-1]))
+        results = []
+        for index, slew in enumerate(trials[name]):
+            run = name if index == 0 else f"{name}_{index}"
+            text = deck(plan, netlist, corner, period, slew, 24, f"{run}.txt", header)
+            waves = simulate(run_dir, run, text)
+            start = (char.START_NS + 8 * period) * 1e-9
+            results.append(divides_by_two(waves["time"], waves["v(clk)"], waves["v(q)"],
+                                          corner.vdd, start, waves["time"][-1]))
+        figures[name] = int(all(results))
     return figures
 
 
