@@ -563,6 +563,11 @@ at 0.47 times its energy at tt and 0.48 times at ss (signoff's ratio goals). The
 cell meets the energy rows (70 fJ at tt, 58 fJ at ss), the energy check and the
 area rows (42.2 um2 for its bounding box), and misses the rate rows.
 
+Commit 2da2bd5 widened the lands of Q and Q_N onto the 0.48 um track grid, so that
+each pin covers two grid crossings as Cell template requires. The wiring rose by
+0.02 fF to 9.76 fF. In the ``signoff run`` of commit 73ba624 the rates were
+unchanged and the energy was 62.2 fJ at tt and 50.6 fJ at ss.
+
 Attempts at the rate rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -826,14 +831,12 @@ Figures
 ~~~~~~~
 
 The table puts the figures of the toggle bench tog_div2t_x1 on the hand schematic
-(``signoff sim signoff/dual-latch.toml tog_div2t_x1 --schematic``, no wiring and
-no junction areas) beside those on the extracted layout (``signoff sim``). Both
-were run at commit c1d69d7 of this cell's branch with the bench and post script
-of commit 1687c25 of the bench's branch, which is not yet part of this branch.
-On the schematic at ss, the clock-stop run stopped with too small a time step at
-P1, which has almost no capacitance without junction areas. The schematic's ss
-rate and energy are therefore the ``tog:`` lines of its ngspice log, and its fmin
-was not measured.
+(``make schematic``, which runs ``signoff sim signoff/dual-latch.toml ...
+--schematic``, no wiring and no junction areas) beside those on the extracted
+layout (``signoff run``). Both come from commit 73ba624 on this machine, the first
+commit with DIV2T_X1 in the block. fmin at tt comes from the project's row
+div2t_x1_fmin_tt, which records the bench's tt figure so that the datasheet gives
+fmin at both corners.
 
 .. list-table:: DIV2T_X1 in tog_div2t_x1, schematic and extracted
    :header-rows: 1
@@ -856,19 +859,25 @@ was not measured.
    * - Energy check
      - 0.18%
      - -0.26%
-     - not measured
+     - -0.09%
      - -0.33%
    * - fmin
+     - 5.2 kHz
      - 4.5 kHz
-     - 4.0 kHz
-     - not measured
-     - 29 kHz
+     - 35.5 kHz
+     - 31.5 kHz
+
+In the same run DIV2T_X1 toggles at 2.02 times the rate of sg13g2_dfrbp_1 wired as
+a toggle at tt and 2.13 times at ss, at 0.31 times its energy at both corners
+(signoff's ratio goals).
 
 The extracted cell meets every binding row of the bench: the rate rows (5.1 GHz
 at tt, 2.8 GHz at ss), the energy rows (55 fJ at tt, 45 fJ at ss), the energy
 check (within 2%) and fmin at ss (at most 5 MHz). It misses the stretch rows for
-rate and energy (9 GHz and 20 fJ at tt). Its area, 25.4 um2 by signoff's figure,
-meets the area row and its stretch (52.6 um2 and 29 um2). The drawing costs 23%
+rate and energy (9 GHz and 20 fJ at tt). Its placement area is 25.4 um2
+(signoff's figure DIV2T_X1.area_um2). The area rows read the layout's bounding box
+with the well overhang, 30.72 um2, which meets the area row (52.6 um2) and misses
+its stretch (29 um2). The drawing costs 23%
 more energy at tt and 25% at ss.
 
 The schematic reports a lower rate than the drawing because of the

@@ -84,50 +84,64 @@ check that signoff makes.
 ## Results
 
 The results come from the `signoff run signoff/dual-latch.toml` of a CI run on a
-fresh clone at commit 0af3b02 on this machine (8 cores), which ended in SIGNOFF OPEN
-with every open item in signoff/pending.
+fresh clone at commit COMMIT on this machine (pinned to 2 cores), which ended in
+SIGNOFF OPEN with every open item in signoff/pending.
 
-| Check | DIV2S_X1 |
-|---|---|
-| drc (kit's KLayout deck) | pass, no violation |
-| abutment (itself in every flip, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_dfrbp_1) | pass, 15 side-by-side junctions in 5 rows |
-| lvs (Magic and Netgen) | pass, 20 devices and 5 ports match |
-| pex, lef, original | pass, 7.79 fF of wiring capacitance (goal: at most 8 fF) |
-| logic (Verilog and Liberty against the extracted netlist at tt and ss) | pass |
-| liberty (OpenSTA and Yosys read both corners) | pass |
-| arcs (delays, slews, energy, capacitance and leakage against signoff's ngspice runs) | pass |
-| rebuilt (lef/, lib/, cells/*.v) | pass |
-| faults (non-inverted feedback, same clock phase, stale Liberty) | pass, each caught |
-| routed (fbdiv with four DIV2S_X1 among kit cells: kit DRC and LVS) | pass, 156 devices match |
+| Check | DIV2S_X1 | DIV2SR_X1 | DIV2T_X1 |
+|---|---|---|---|
+| drc (kit's KLayout deck) | pass | pass | pass |
+| abutment (each cell in every flip beside itself, the others, sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1) | pass, 57 side-by-side junctions in 10 rows | | |
+| lvs (Magic and Netgen) | pass, 20 devices and 5 ports | pass, 24 devices and 6 ports | pass, 13 devices and 5 ports |
+| pex, lef, original | pass, 7.79 fF of wiring (goal: at most 8 fF) | pass, 9.76 fF (at most 10.25 fF) | pass, 4.51 fF (at most 6.375 fF) |
+| logic (Verilog and Liberty against the extracted netlist at tt and ss) | pass | pass | pass |
+| liberty, arcs (OpenSTA and Yosys read both corners; every table against signoff's ngspice runs) | pass | pass | pass |
+| rebuilt (lef/, lib/, cells/*.v) | pass | pass | pass |
+| faults (non-inverted feedback, same clock phase, reset on one latch only, stale Liberty) | pass, each caught | | |
+| routed (fbdiv with a DIV2T_X1, two DIV2S_X1 and a DIV2SR_X1 among kit cells: kit DRC and LVS) | pass, 169 devices match | | |
 
-The toggle bench tog_div2s_x1 drives CLK from a kit inverter on its own supply and
-loads Q with the CLK pin of an identical stage plus 2 fF. It measures DIV2S_X1 and,
-beside it on their own supplies, the kit's sg13g2_dfrbp_1 wired as a toggle under
-the same drive and load and in the anchor setup (an ideal 20 ps clock and 2 fF).
-signoff judges the kit flop's rows and the ratios of the cell to the kit from the
-same run.
+The toggle benches drive CLK from a kit inverter on its own supply and load Q with
+the CLK pin of an identical stage plus 2 fF. tog_div2s_x1 measures, beside DIV2S_X1
+on their own supplies, the kit's sg13g2_dfrbp_1 wired as a toggle under the same
+drive and load and in the anchor setup (an ideal 20 ps clock and 2 fF). signoff
+judges the kit flop's rows and the ratios of each cell to the kit from the same run.
+The schematic figures come from `make schematic` of the same tree.
 
-| Figure | DIV2S_X1 | sg13g2_dfrbp_1 |
-|---|---|---|
-| placement area | 32.7 um2 | 52.6 um2 (kit LEF) |
-| area judged by the spec rows | 38.4 um2, the layout's bounding box with well overhang | |
-| highest toggle rate, tt | 3.06 GHz | 3.20 GHz |
-| highest toggle rate, ss | 1.75 GHz | 1.95 GHz |
-| energy per output cycle at a 1 GHz clock, tt | 58.7 fJ | 131.2 fJ |
-| energy per output cycle at a 1 GHz clock, ss | 47.7 fJ | 105.7 fJ |
-| CLK capacitance, typ (Liberty) | 4.9 fF rising, 4.8 fF falling | 3.0 fF, 2.5 fF (kit Liberty) |
-| min_period, typ and slow (Liberty) | 0.331 ns and 0.551 ns | |
+| Figure | DIV2S_X1 | DIV2SR_X1 | DIV2T_X1 | sg13g2_dfrbp_1 |
+|---|---|---|---|---|
+| placement area | 32.7 um2 | 36.3 um2 | 25.4 um2 | 52.6 um2 (kit LEF) |
+| area judged by the spec rows (bounding box with well overhang) | 38.4 um2 | 42.2 um2 | 30.7 um2 | |
+| highest toggle rate, tt | 3.06 GHz | 2.93 GHz | 6.47 GHz | 3.20 GHz |
+| highest toggle rate, ss | 1.75 GHz | 1.68 GHz | 4.16 GHz | 1.95 GHz |
+| the same on the schematic, tt and ss | 4.33 and 2.47 GHz | 3.97 and 2.37 GHz | 6.06 and 3.90 GHz | |
+| energy per output cycle at a 1 GHz clock, tt | 58.7 fJ | 62.2 fJ | 40.9 fJ | 131.2 fJ |
+| energy per output cycle at a 1 GHz clock, ss | 47.7 fJ | 50.6 fJ | 32.9 fJ | 105.7 fJ |
+| the same on the schematic, tt and ss | 27.1 and 21.6 fJ | 31.5 and 25.2 fJ | 33.3 and 26.2 fJ | |
+| lowest clock rate, tt and ss | static | static | 4.5 kHz and 31.5 kHz | static |
+| CLK capacitance rising and falling, typ (Liberty) | 4.9 and 4.8 fF | 4.7 and 4.7 fF | 3.8 and 4.0 fF | 3.0 and 2.5 fF (kit Liberty) |
+| min_period, typ and slow (Liberty) | 0.331 and 0.551 ns | 0.341 and 0.567 ns | 0.162 and 0.341 ns | |
 
-DIV2S_X1 takes 55% less energy per output cycle than the kit flop and toggles at
-96% of its rate at tt and 90% at ss. signoff records these ratios as goals in the
-same run: rate 0.958 at tt and 0.897 at ss, energy 0.448 at tt and 0.452 at ss.
+Against the kit flop, signoff's ratio goals in the same run are:
 
-It meets the specification's energy rows (60 fJ at tt, 50 fJ at ss) and misses its
-rate rows (4.2 GHz at tt, 2.3 GHz at ss). Its schematic divides up to 4.33 GHz at
-tt, so the drawing's 7.8 fF of wiring sets the rate, above all about 1 fF between
-CLK and CLKB (doc/cells.rst). Three design attempts at the rate rows are recorded
-there. In the same run the kit flop's anchor figures (3.20 GHz and 116.6 fJ at tt,
-1.95 GHz and 93.7 fJ at ss) lie inside the narrow rows that pin the benches.
+| Ratio to sg13g2_dfrbp_1 | DIV2S_X1 | DIV2SR_X1 | DIV2T_X1 |
+|---|---|---|---|
+| rate, tt | 0.958 | 0.917 | 2.022 |
+| rate, ss | 0.897 | 0.859 | 2.134 |
+| energy, tt | 0.448 | 0.474 | 0.312 |
+| energy, ss | 0.452 | 0.479 | 0.311 |
+
+DIV2T_X1 meets every binding row of its bench at both corners: the rate rows
+(5.1 GHz at tt, 2.8 GHz at ss), the energy rows (55 fJ, 45 fJ) and fmin (at most
+5 MHz at ss). It toggles at twice the kit flop's rate for under a third of its
+energy. It is dynamic: its Liberty leakage (3.3 uW at typ) is the mean of a CLK-low
+state of 20 nW and a CLK-high state of 6.5 uW, in which its second stage sits near
+half the supply. DIV2S_X1 and DIV2SR_X1 meet their energy rows (60 and 70 fJ at tt,
+50 and 58 fJ at ss) and miss their rate rows (4.2 and 3.8 GHz at tt, 2.3 and
+2.1 GHz at ss). Their schematics divide 36 to 42% faster, so the drawings' 7.8 and
+9.8 fF of wiring set the rate, above all about 1 fF between CLK and CLKB
+(doc/cells.rst). Three design attempts at DIV2S_X1's rate rows and two at
+DIV2SR_X1's are recorded there. In the same run the kit flop's anchor figures
+(3.20 GHz and 116.6 fJ at tt, 1.95 GHz and 93.7 fJ at ss) lie inside the narrow rows
+that pin the benches.
 
 ## Layout of the repository
 
