@@ -84,7 +84,7 @@ check that signoff makes.
 ## Results
 
 The results come from the `signoff run signoff/dual-latch.toml` of a CI run on a
-fresh clone at commit COMMIT on this machine (pinned to 2 cores), which ended in
+fresh clone at commit c973ddf on this machine (pinned to 2 cores), which ended in
 SIGNOFF OPEN with every open item in signoff/pending.
 
 | Check | DIV2S_X1 | DIV2SR_X1 | DIV2T_X1 |
