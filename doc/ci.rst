@@ -16,41 +16,46 @@ signoff/pending.
    * - Machine
      - Wall time
      - Commit
-   * - this machine under ``taskset -c 0,1`` (2 cores)
+   * - this machine under ``taskset -c 0,1`` (2 cores), three cells
+     - 14 min 39 s
+     - c973ddf
+   * - this machine under ``taskset -c 0,1`` (2 cores), one cell
      - 13 min 0 s
      - 4cf3034
-   * - this machine under ``taskset -c 0,1`` (2 cores)
+   * - this machine under ``taskset -c 0,1`` (2 cores), one cell
      - 19 min 44 s
      - 109f6ef
-   * - this machine, 8 cores
+   * - this machine, 8 cores, one cell
      - 13 min 31 s
      - ede1bc3
 
-Other simulations ran on the machine during all three runs and were not all kept
-off the pinned cores, so the times are upper bounds. ``make test`` prints the time
-of each step as it ends. In the 2-core run of 4cf3034 they were:
+Other simulations ran on the machine's other cores during all four runs and were
+not all kept off the pinned cores, so the times are upper bounds. ``make test``
+prints the time of each step as it ends. In the 2-core run of c973ddf, with
+DIV2S_X1, DIV2SR_X1 and DIV2T_X1, they were:
 
-.. list-table:: Steps on 2 cores, commit 4cf3034
+.. list-table:: Steps on 2 cores, commit c973ddf
    :header-rows: 1
 
    * - Step
      - Time
    * - unit tests, with the toggle deck run on stand-in cells
-     - 24 s
+     - 19 s
    * - ``dl gen``
-     - 2 s
+     - 1 s
    * - ``dl char``, both corners side by side
-     - 136 s
+     - 317 s
    * - energy cross-check, two points at each corner
-     - 42 s
-   * - ``make block`` (synth 8 s, floorplan 11 s, place 14 s, cts 12 s, route 21 s,
-       finish 20 s, then the row and min_period checks)
-     - about 100 s
+     - 18 s
+   * - ``make block`` (synth 3 s, floorplan 5 s, place 6 s, cts 6 s, route 10 s,
+       finish 9 s, then the row and min_period checks)
+     - about 1 min
    * - ``signoff run``, with the toggle and period benches at both corners
-     - 276 s
-   * - ``make schematic``, the toggle bench on the schematics at both corners
-     - 187 s
+     - 269 s
+   * - ``make schematic``, the three toggle benches on the schematics at both corners
+     - 206 s
 
 The toggle bench tog_div2s_x1 measures DIV2S_X1 and the kit flop in one ngspice
-run a corner, so each of its transient runs simulates all three setups. It is the
-longest part of ``signoff run``. The plan's budget is 60 minutes on 2 cores.
+run a corner, so each of its transient runs simulates all three setups. It and the
+clock stops of tog_div2t_x1 are the longest parts of ``signoff run``. The plan's
+budget is 60 minutes on 2 cores.
