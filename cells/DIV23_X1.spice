@@ -6,34 +6,36 @@ XN1 PB P VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XP1 PB P VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XN2 IB MOD_IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XP2 IB MOD_IN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-* divider's first stage, A = !(X & (PB | IB | M)) while CLK is low
+* divider's first stage, A follows the inverse of X while CLK is low, and is held
+* high while Q is low in the cycle that the end-of-cycle logic swallows
 XP3 P3 X VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XP4 P4 PB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XP5 P5 IB P4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XP6 P3 M P5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XP7 A CLK P3 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XP4 A CLK P3 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XP5 A Q P6 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XP6 P6 IB P5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XP7 P5 PB P4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XP8 P4 M VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XN3 A X N3 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XN4 N3 PB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XN5 N3 IB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XN4 N3 IB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XN5 N3 PB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XN6 N3 M VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 * divider's second stage, precharged while CLK is low
-XP8 B CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+XP9 B CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 XN7 B A N7 VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 XN8 N7 CLK VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 * divider's third stage, drives X on the rising edge
-XP9 X B VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XP10 X B VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 XN9 X CLK N9 VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 XN10 N9 B VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 * Q driver
 XN11 Q X VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 XP11 Q X VDD VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 m=1
-* end-of-cycle first stage, C = !(IB | Q | M) while CLK is low
-XP12 P12 IB VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-XP13 P13 M P12 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+* end-of-cycle first stage, C = !(M | IB | Q) while CLK is low
+XP12 P12 M VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+XP13 P13 IB P12 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 XP14 P14 Q P13 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 XP15 C CLK P14 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-XN12 C IB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XN13 C M VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XN12 C M VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XN13 C IB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XN14 C Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 * end-of-cycle second stage, precharged while CLK is low
 XP16 E CLK VDD VDD sg13_lv_pmos w=0.22u l=0.13u ng=1 m=1

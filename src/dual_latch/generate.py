@@ -4,17 +4,18 @@ import shutil
 import tempfile
 from pathlib import Path
 
-from . import devices, lef, static
+from . import devices, lef, modular, static
 from .devices import GenerationError
 from .layout import Builder
 
 CELLS = {
     "DIV2S_X1": static.div2s_x1_plan,
     "DIV2SR_X1": static.div2sr_x1_plan,
+    "DIV23_X1": modular.div23_x1_plan,
 }
 
 # A cell moves from PLANNED to CELLS when it is built
-PLANNED = ("DIV2T_X1", "DIV23_X1", "DIV2S_X2", "DIV2T_X2", "DIV2CML_NKA", "DIV2CML_KA")
+PLANNED = ("DIV2T_X1", "DIV2S_X2", "DIV2T_X2", "DIV2CML_NKA", "DIV2CML_KA")
 
 
 def require_built(name):
