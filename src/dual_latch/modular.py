@@ -1,6 +1,6 @@
 """Divide-by-2/3 stages"""
 
-from .layout import GAP_Y, LAND, N_LAND_Y, P_LAND_Y, POLY_PAD, Mos, Plan, row_y
+from .layout import GAP_Y, LAND, N_LAND_Y, P_LAND_Y, POLY_PAD, VIA1_PAD, Mos, Plan, row_y
 from .static import BAND_IN, BAND_OUT, BESIDE_SUPPLY, NMOS, PITCH, PMOS, RAIL_IN, RAIL_OUT, RAIL_TRACK
 
 SITES = 20
@@ -34,13 +34,16 @@ PIN_TOP = 0.60
 MOD_IN_PIN = (2.82, 3.78)
 P_PIN = (4.41, 5.40)
 
+# X's pad in the upper gap reaches right for Metal1's least area
+X_REACH = 1.5
+
 # Metal2 lines across the VDD rail, in grid steps
-X_LINE = 1
+X_LINE = 0.5
 CLK_DIVIDER_LINE = 2.5
 A_LINE = 4
-IB_LEFT_LINE = 7
+IB_LEFT_LINE = 5.5
 PB_LINE = 9
-M_LINE = 12.42
+M_LINE = 12.5
 IB_RIGHT_LINE = 15
 C_LINE = 19.6
 CLK_END_LINE = 21.2
@@ -185,8 +188,8 @@ def draw_lower(cell):
     flop_block(cell, END_BLOCK, END_ROLES, (x(M_LINE), GAP_Y),
                x(CLK_END_LINE), x(C_LINE))
 
-    # Join both blocks' clocks on the band-side track
-    cell.metal1(row, [(x(DIVIDER_BLOCK) + CLK_STEP, BAND_OUT), (x(CLK_END_LINE), BAND_OUT)])
+    # Join both blocks' clocks on the band-side track, as far as XN16's pad
+    cell.metal1(row, [(x(DIVIDER_BLOCK) + CLK_STEP, BAND_OUT), (x(END_BLOCK + 5) + BESIDE_SUPPLY, BAND_OUT)])
 
     # Place the MOD_IN and P inverters about one supply column
     for index, (n, p) in {8: ("XN2", "XP2"), 10: ("XN1", "XP1")}.items():
@@ -199,13 +202,14 @@ def draw_lower(cell):
     cell.supply(row, "n", x(9))
     cell.supply(row, "p", x(9))
 
-    # Take IB to both of its lines, one from the gap and one from beside the PMOS band
+    # Take IB to both of its lines beside the PMOS band
     link(cell, row, x(7))
-    cell.metal1(row, [(x(7), P_LAND_Y), (x(7), BAND_IN), (x(IB_RIGHT_LINE), BAND_IN)])
-    cell.via(row, x(IB_RIGHT_LINE), BAND_IN)
-    cell.via(row, x(IB_LEFT_LINE), GAP_Y)
+    cell.metal1(row, [(x(IB_LEFT_LINE), BAND_IN), (x(IB_RIGHT_LINE), BAND_IN)])
+    cell.metal1(row, [(x(7), P_LAND_Y), (x(7), BAND_IN)])
+    for line in (IB_LEFT_LINE, IB_RIGHT_LINE):
+        cell.via(row, x(line), BAND_IN)
 
-    # Take PB to its line from the gap
+    # Take PB to its line along the gap
     link(cell, row, x(11))
     cell.metal1(row, [(x(11), GAP_Y), (x(PB_LINE), GAP_Y)])
     cell.via(row, x(PB_LINE), GAP_Y)
@@ -249,7 +253,7 @@ def draw_upper(cell):
     cell.gate(row, "XP3", [(x(1), GAP_Y)])
     cell.path("GatPoly", row, [(x(-1), GAP_Y), (x(1), GAP_Y)], POLY_PAD)
     cell.pad(row, x(0), GAP_Y)
-    cell.metal1(row, [(x(0), GAP_Y), (x(X_LINE), GAP_Y)])
+    cell.metal1(row, [(x(0), GAP_Y), (x(X_REACH), GAP_Y)], VIA1_PAD[1])
     cell.via(row, x(X_LINE), GAP_Y)
     cell.gate(row, "XN3", [(x(5), BAND_OUT)], pad=True)
     cell.metal1(row, [(x(X_LINE), BAND_OUT), (x(5), BAND_OUT)])
@@ -271,10 +275,13 @@ def draw_upper(cell):
     cell.gate(row, "XP5", [(x(5), BAND_IN)], pad=True)
     cell.gate(row, "XP14", [(x(17), BAND_IN)], pad=True)
 
-    # Gate IB and PB from their lines beside the VDD rail
-    for name, line in (("XP6", IB_LEFT_LINE), ("XP7", PB_LINE), ("XP13", IB_RIGHT_LINE)):
-        cell.gate(row, name, [(x(line), RAIL_IN)], pad=True)
+    # Gate IB and PB beside the VDD rail, IB's left line one and a half steps left of its gate
+    for name, index in (("XP6", 7), ("XP7", 9), ("XP13", 15)):
+        cell.gate(row, name, [(x(index), RAIL_IN)], pad=True)
+    for line in (PB_LINE, IB_RIGHT_LINE):
         rail_in_via(cell, row, x(line))
+    cell.metal1(row, [(x(IB_LEFT_LINE), RAIL_IN), (x(7), RAIL_IN)], RAIL_TRACK)
+    cell.via(row, x(IB_LEFT_LINE), RAIL_IN)
 
     # Run M from its line along the band-side track to both first stages and MN's inverter
     m_end = x(DRIVER + 1) - BESIDE_SUPPLY
