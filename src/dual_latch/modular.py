@@ -41,7 +41,7 @@ X_REACH = 1.5
 X_LINE = 0.5
 CLK_DIVIDER_LINE = 2.5
 A_LINE = 4
-IB_LEFT_LINE = 5.5
+IB_LEFT_LINE = 6
 PB_LINE = 9
 M_LINE = 12.5
 IB_RIGHT_LINE = 15
@@ -206,6 +206,7 @@ def draw_lower(cell):
     link(cell, row, x(7))
     cell.metal1(row, [(x(IB_LEFT_LINE), BAND_IN), (x(IB_RIGHT_LINE), BAND_IN)])
     cell.metal1(row, [(x(7), P_LAND_Y), (x(7), BAND_IN)])
+    cell.rect("Metal1", row, x(IB_LEFT_LINE), P_LAND_Y + LAND / 2, x(7), BAND_IN)
     for line in (IB_LEFT_LINE, IB_RIGHT_LINE):
         cell.via(row, x(line), BAND_IN)
 
