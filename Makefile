@@ -2,7 +2,7 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-CELLS := DIV2S_X1 DIV2SR_X1
+CELLS := DIV2S_X1 DIV2SR_X1 DIV23_X1
 CONFIG := signoff/dual-latch.toml
 SCHEMATIC_OUT := build/signoff/schematic
 SCHEMATIC_BENCHES := tog_div2s_x1 tog_div2sr_x1

@@ -90,7 +90,7 @@ def test_check_leaves_the_full_run_alone(fake_signoff, capsys):
 
 @pytest.mark.parametrize("cells, text", [
     (["NOPE"], "unknown cell NOPE"),
-    (["DIV2S_X1", "DIV2T_X1"], "DIV2T_X1 is not built yet"),
+    (["DIV2S_X1", "DIV2S_X2"], "DIV2S_X2 is not built yet"),
     (["DIV2CML_KA", "DIV2S_X1"], "DIV2CML_KA is not built yet"),
 ])
 def test_check_refuses_a_cell_before_signoff(fake_signoff, capsys, cells, text):
@@ -103,11 +103,11 @@ def test_check_refuses_a_cell_before_signoff(fake_signoff, capsys, cells, text):
 
 @pytest.mark.parametrize("command", ["gen", "sheet"])
 def test_planned_cell_is_not_built_yet(tmp_path, capsys, command):
-    arguments = [command, "DIV2T_X1"] + (["--out", str(tmp_path)] if command == "gen" else [])
+    arguments = [command, "DIV2S_X2"] + (["--out", str(tmp_path)] if command == "gen" else [])
     assert main(arguments) == 1
     err = capsys.readouterr().err
     print(err, end="")
-    assert f"dl {command}: error: DIV2T_X1 is not built yet" in err
+    assert f"dl {command}: error: DIV2S_X2 is not built yet" in err
     assert "unknown" not in err
 
 

@@ -12,6 +12,10 @@ FUNCTIONS = {
     "DIV2SR_X1": "Q toggles on each rising edge of CLK while RESET_B is high, so Q and Q_N run at "
                  "half the clock rate. RESET_B low clears the cell to state 0 (Q low, Q_N high) "
                  "whatever CLK does, and the state holds while CLK runs.",
+    "DIV23_X1": "Q divides CLK by 2, and by 3 once in each cycle of MOD_IN while P is high, "
+                "swallowing one clock cycle with Q low. MOD_OUT is high for one clock cycle in "
+                "each cycle of MOD_IN and goes to the previous stage's MOD_IN. The cell is "
+                "dynamic and keeps its state only while CLK runs above its lowest rate.",
 }
 KIT_CELL = "sg13g2_dfrbp_1 as a toggle"
 NO_RESULTS = "no signoff results in {run}: run `make` or `signoff run signoff/dual-latch.toml` first"
