@@ -34,19 +34,21 @@ PIN_TOP = 0.60
 MOD_IN_PIN = (2.82, 3.78)
 P_PIN = (4.41, 5.40)
 
-# X's pad in the upper gap reaches right for Metal1's least area
+# X's pad in the upper gap reaches right for Metal1's least area. XN3's poly
+# reaches the X gates below the PMOS gates' ends and clear of the NMOS lands.
 X_REACH = 1.5
+X_WIRE_Y = 1.575
 
 # Metal2 lines across the VDD rail, in grid steps
 X_LINE = 0.5
 CLK_DIVIDER_LINE = 2.5
 A_LINE = 4
-IB_LEFT_LINE = 6
+IB_LEFT_LINE = 7
 PB_LINE = 9
 M_LINE = 12.5
 IB_RIGHT_LINE = 15
-C_LINE = 19.6
-CLK_END_LINE = 21.2
+C_LINE = 21
+CLK_END_LINE = 19.5
 
 WIDTHS = {
     "XN1": 0.15, "XP1": 0.15, "XN2": 0.15, "XP2": 0.15,
@@ -204,9 +206,7 @@ def draw_lower(cell):
 
     # Take IB to both of its lines beside the PMOS band
     link(cell, row, x(7))
-    cell.metal1(row, [(x(IB_LEFT_LINE), BAND_IN), (x(IB_RIGHT_LINE), BAND_IN)])
-    cell.metal1(row, [(x(7), P_LAND_Y), (x(7), BAND_IN)])
-    cell.rect("Metal1", row, x(IB_LEFT_LINE), P_LAND_Y + LAND / 2, x(7), BAND_IN)
+    cell.metal1(row, [(x(7), P_LAND_Y), (x(7), BAND_IN), (x(IB_RIGHT_LINE), BAND_IN)])
     for line in (IB_LEFT_LINE, IB_RIGHT_LINE):
         cell.via(row, x(line), BAND_IN)
 
@@ -250,15 +250,14 @@ def draw_upper(cell):
     for left in (1, 5, 7, 9, 13, 15, 17):
         bridge(cell, row, "p", x(left), x(left + 2))
 
-    # Join the X gates of the Q driver and XP3 in the gap, at X's line, and gate XN3 below its band
+    # Join the X gates of the Q driver and XP3 in the gap, at X's line, and run XN3's
+    # gate along the NMOS side of the gap to them
     cell.gate(row, "XP3", [(x(1), GAP_Y)])
     cell.path("GatPoly", row, [(x(-1), GAP_Y), (x(1), GAP_Y)], POLY_PAD)
     cell.pad(row, x(0), GAP_Y)
     cell.metal1(row, [(x(0), GAP_Y), (x(X_REACH), GAP_Y)], VIA1_PAD[1])
     cell.via(row, x(X_LINE), GAP_Y)
-    cell.gate(row, "XN3", [(x(5), BAND_OUT)], pad=True)
-    cell.metal1(row, [(x(X_LINE), BAND_OUT), (x(5), BAND_OUT)])
-    cell.via(row, x(X_LINE), BAND_OUT)
+    cell.gate(row, "XN3", [(x(5), X_WIRE_Y), (x(1), X_WIRE_Y)])
 
     # Clock XP4 beside the VDD rail
     cell.gate(row, "XP4", [(x(3), RAIL_IN)], pad=True)
@@ -276,13 +275,10 @@ def draw_upper(cell):
     cell.gate(row, "XP5", [(x(5), BAND_IN)], pad=True)
     cell.gate(row, "XP14", [(x(17), BAND_IN)], pad=True)
 
-    # Gate IB and PB beside the VDD rail, IB's left line one and a half steps left of its gate
-    for name, index in (("XP6", 7), ("XP7", 9), ("XP13", 15)):
-        cell.gate(row, name, [(x(index), RAIL_IN)], pad=True)
-    for line in (PB_LINE, IB_RIGHT_LINE):
+    # Gate IB and PB from their lines beside the VDD rail
+    for name, line in (("XP6", IB_LEFT_LINE), ("XP7", PB_LINE), ("XP13", IB_RIGHT_LINE)):
+        cell.gate(row, name, [(x(line), RAIL_IN)], pad=True)
         rail_in_via(cell, row, x(line))
-    cell.metal1(row, [(x(IB_LEFT_LINE), RAIL_IN), (x(7), RAIL_IN)], RAIL_TRACK)
-    cell.via(row, x(IB_LEFT_LINE), RAIL_IN)
 
     # Run M from its line along the band-side track to both first stages and MN's inverter
     m_end = x(DRIVER + 1) - BESIDE_SUPPLY
@@ -293,14 +289,16 @@ def draw_upper(cell):
     cell.via(row, x(M_LINE), BAND_OUT)
 
     # Link C along the gap to its line
-    cell.metal1(row, [(x(14), N_LAND_Y), (x(14), GAP_Y), (x(20), GAP_Y), (x(20), P_LAND_Y)])
+    cell.metal1(row, [(x(14), N_LAND_Y), (x(14), GAP_Y), (x(C_LINE), GAP_Y)])
+    cell.metal1(row, [(x(20), GAP_Y), (x(20), P_LAND_Y)])
+    cell.metal1(row, [(x(20), GAP_Y), (x(C_LINE), GAP_Y)], VIA1_PAD[1])
     cell.metal1(row, [(x(18), N_LAND_Y), (x(18), GAP_Y)])
     cell.via(row, x(C_LINE), GAP_Y)
 
     # Clock XP15 beside the VDD rail
     cell.gate(row, "XP15", [(x(19), RAIL_IN)], pad=True)
     cell.metal1(row, [(x(19), RAIL_IN), (x(CLK_END_LINE), RAIL_IN)], RAIL_TRACK)
-    cell.via(row, x(CLK_END_LINE), RAIL_IN)
+    rail_in_via(cell, row, x(CLK_END_LINE))
 
     # Take MN beside the PMOS band to the MOD_OUT driver's gate
     mn_pad = x(DRIVER + 3) + BESIDE_SUPPLY
@@ -318,7 +316,7 @@ def draw_div23_x1(cell):
     draw_upper(cell)
     lower = lambda y: row_y("lower", y)
     upper = lambda y: row_y("upper", y)
-    for line, bottom, top in ((X_LINE, lower(P_LAND_Y), upper(BAND_OUT)),
+    for line, bottom, top in ((X_LINE, lower(P_LAND_Y), upper(GAP_Y)),
                               (CLK_DIVIDER_LINE, lower(CLK_PAD_Y), upper(RAIL_IN)),
                               (A_LINE, lower(RAIL_IN), upper(GAP_Y)),
                               (IB_LEFT_LINE, lower(GAP_Y), upper(RAIL_OUT)),
