@@ -14,10 +14,6 @@ DIVIDER_BLOCK = -3
 END_BLOCK = 14
 DRIVER = 22.63
 
-# A pad beside a supply column on the track next to the VSS rail keeps Metal1's
-# spacing from the supply's strap, which is further than the usual step
-RAIL_PAD_SHIFT = 0.17
-
 # A via on the track beside the VDD rail stands on a taller pad for Metal1's
 # least area, clear of Q's track below it
 RAIL_IN_PAD = (0.29, 0.32)
@@ -31,8 +27,10 @@ CLK_STEP = 0.71
 # Pins on the VSS-side track widen to cover two crossings of the router's grid
 PIN_BOTTOM = 0.40
 PIN_TOP = 0.60
-MOD_IN_PIN = (2.82, 3.78)
-P_PIN = (4.41, 5.40)
+MOD_IN_PIN = (2.80, 3.49)
+P_PIN = (4.67, 5.36)
+MOD_IN_PAD = 3.36
+P_PAD = 4.80
 
 # X's pad in the upper gap reaches right for Metal1's least area. XN3's poly
 # reaches the X gates below the PMOS gates' ends and clear of the NMOS lands.
@@ -44,7 +42,7 @@ X_LINE = 0.5
 CLK_DIVIDER_LINE = 2.5
 A_LINE = 4
 IB_LEFT_LINE = 7
-PB_LINE = 9
+PB_LINE = 10
 M_LINE = 12.5
 IB_RIGHT_LINE = 15
 C_LINE = 21
@@ -212,12 +210,12 @@ def draw_lower(cell):
 
     # Take PB to its line along the gap
     link(cell, row, x(11))
-    cell.metal1(row, [(x(11), GAP_Y), (x(PB_LINE), GAP_Y)])
+    cell.rect("Metal1", row, x(PB_LINE), GAP_Y - VIA1_PAD[1] / 2, x(11), GAP_Y + VIA1_PAD[1] / 2)
     cell.via(row, x(PB_LINE), GAP_Y)
 
     # Gate both inverters beside the VSS rail, where their pins widen onto the grid
-    cell.gate(row, "XN2", [(x(8), RAIL_OUT), (x(8) - RAIL_PAD_SHIFT, RAIL_OUT)], pad=True)
-    cell.gate(row, "XN1", [(x(10), RAIL_OUT), (x(10) + RAIL_PAD_SHIFT, RAIL_OUT)], pad=True)
+    cell.gate(row, "XN2", [(x(8), RAIL_OUT), (MOD_IN_PAD, RAIL_OUT)], pad=True)
+    cell.gate(row, "XN1", [(x(10), RAIL_OUT), (P_PAD, RAIL_OUT)], pad=True)
     for left, right in (MOD_IN_PIN, P_PIN):
         cell.rect("Metal1", row, left, PIN_BOTTOM, right, PIN_TOP)
 
@@ -275,10 +273,13 @@ def draw_upper(cell):
     cell.gate(row, "XP5", [(x(5), BAND_IN)], pad=True)
     cell.gate(row, "XP14", [(x(17), BAND_IN)], pad=True)
 
-    # Gate IB and PB from their lines beside the VDD rail
-    for name, line in (("XP6", IB_LEFT_LINE), ("XP7", PB_LINE), ("XP13", IB_RIGHT_LINE)):
+    # Gate IB and PB beside the VDD rail, PB's line a step right of its gate
+    for name, line in (("XP6", IB_LEFT_LINE), ("XP13", IB_RIGHT_LINE)):
         cell.gate(row, name, [(x(line), RAIL_IN)], pad=True)
         rail_in_via(cell, row, x(line))
+    cell.gate(row, "XP7", [(x(9), RAIL_IN)], pad=True)
+    cell.metal1(row, [(x(9), RAIL_IN), (x(PB_LINE), RAIL_IN)], RAIL_TRACK)
+    rail_in_via(cell, row, x(PB_LINE))
 
     # Run M from its line along the band-side track to both first stages and MN's inverter
     m_end = x(DRIVER + 1) - BESIDE_SUPPLY
