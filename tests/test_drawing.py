@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from dual_latch import devices, template as tp
+from dual_latch import devices, modular, template as tp
 from dual_latch.generate import plan_for
 from dual_latch.layout import LAND, N_TOP, P_BOTTOM, Builder
 
@@ -19,14 +19,31 @@ LATCHES = {
         "first": ("XN2", "XP2", "XN3", "XP3", "XN4", "XP4", "XN5", "XP5", "XN11", "XP11"),
         "second": ("XN6", "XP6", "XN7", "XP7", "XN8", "XP8", "XN9", "XP9", "XN12", "XP12"),
     },
+    "DIV23_X1": {
+        "divider first": ("XP3", "XP4", "XP5", "XP6", "XP7", "XP8", "XN3", "XN4", "XN5", "XN6"),
+        "divider second and third": ("XP9", "XN7", "XN8", "XP10", "XN9", "XN10"),
+        "end-of-cycle first": ("XP12", "XP13", "XP14", "XP15", "XN12", "XN13", "XN14"),
+        "end-of-cycle second and third": ("XP16", "XN15", "XN16", "XP17", "XN17", "XN18"),
+    },
+}
+
+# Devices outside the latches: clock, input and output inverters
+OUTSIDE = {
+    "DIV2S_X1": {"XN1", "XP1", "XN10", "XP10"},
+    "DIV2SR_X1": {"XN1", "XP1", "XN10", "XP10"},
+    "DIV23_X1": {"XN1", "XP1", "XN2", "XP2", "XN11", "XP11", "XN19", "XP19", "XN20", "XP20"},
 }
 
 # DIV2S_X1's upper row holds the second latch and, after a break, the clock
 # inverter. DIV2SR_X1 has its clock inverter in the lower row, and the upper PMOS
 # breaks where the keeper's CLKB gate passes between its two P8 columns.
+# DIV23_X1's lower row holds the two flip-flops' second and third stages with
+# the input inverters between them. Its upper row holds the Q driver, both first
+# stages on one PMOS strip, and the MOD_OUT driver after a break.
 STRIPS = {
     "DIV2S_X1": {("lower", "n"): 1, ("lower", "p"): 1, ("upper", "n"): 2, ("upper", "p"): 2},
     "DIV2SR_X1": {("lower", "n"): 1, ("lower", "p"): 1, ("upper", "n"): 1, ("upper", "p"): 2},
+    "DIV23_X1": {("lower", "n"): 3, ("lower", "p"): 3, ("upper", "n"): 3, ("upper", "p"): 2},
 }
 
 
@@ -49,6 +66,11 @@ def drawn(request, tmp_path_factory):
 @pytest.fixture(scope="module")
 def drawn_div2s(tmp_path_factory):
     return draw("DIV2S_X1", tmp_path_factory.mktemp("drawing"))
+
+
+@pytest.fixture(scope="module")
+def drawn_div23(tmp_path_factory):
+    return draw("DIV23_X1", tmp_path_factory.mktemp("drawing"))
 
 
 def region(cell, name):
@@ -146,9 +168,9 @@ def test_diffusion_strips(drawn):
 
 def test_every_device_in_a_latch_or_named_outside(drawn):
     plan, _, _ = drawn
-    outside = {"XN1", "XP1", "XN10", "XP10"}
     in_latches = {name for names in LATCHES[plan.name].values() for name in names}
-    assert in_latches | outside == {device.name for device in plan.devices}
+    assert in_latches | OUTSIDE[plan.name] == {device.name for device in plan.devices}
+    assert not in_latches & OUTSIDE[plan.name]
 
 
 def test_rules_catch_a_bad_drawing(drawn_div2s):
@@ -171,3 +193,22 @@ def test_rules_catch_a_bad_drawing(drawn_div2s):
     assert len(metal2_within_a_row(bad)) == 1
     assert len(channels_off_edge(bad)) >= 1
     assert strips(bad) != STRIPS[plan.name]
+
+
+def test_div23_crosses_rows_on_nine_lines(drawn_div23):
+    _, _, cell = drawn_div23
+    lines = sorted(round(b.center().x, 3) for b in dboxes(cell, region(cell, "Metal2")))
+    print(f"DIV23_X1: Metal2 lines at {lines}")
+    steps = (modular.X_LINE, modular.CLK_DIVIDER_LINE, modular.A_LINE, modular.IB_LEFT_LINE,
+             modular.PB_LINE, modular.M_LINE, modular.IB_RIGHT_LINE, modular.C_LINE,
+             modular.CLK_END_LINE)
+    assert lines == sorted(modular.at(step) for step in steps)
+
+
+def test_div23_first_stages_above_the_others(drawn_div23):
+    _, builder, _ = drawn_div23
+    rows = {group: {builder.channels[name][0] for name in names}
+            for group, names in LATCHES["DIV23_X1"].items()}
+    print(f"DIV23_X1: rows {rows}")
+    assert rows["divider first"] == rows["end-of-cycle first"] == {"upper"}
+    assert rows["divider second and third"] == rows["end-of-cycle second and third"] == {"lower"}
