@@ -653,6 +653,11 @@ def cell_data(plan, run_dir, results, corner):
     return data
 
 
+def characterised_cells():
+    """The built cells whose plans name their output functions; the others are not characterised yet."""
+    return [plan for plan in map(plan_for, CELLS) if plan.functions]
+
+
 def characterise(corner_names, build="build", extracted=None, run_extract=True):
     from . import liberty, verilog
 
@@ -663,7 +668,9 @@ def characterise(corner_names, build="build", extracted=None, run_extract=True):
     extracted = Path(extracted or build / "extracted")
     if run_extract:
         extract()
-    cells = [plan_for(name) for name in CELLS]
+    cells = characterised_cells()
+    for name in sorted(set(CELLS) - {plan.name for plan in cells}):
+        print(f"dl char: {name} is not characterised yet, and has no Liberty or Verilog", flush=True)
     for plan in cells:
         if not (extracted / f"{plan.name}.spice").is_file():
             raise CharError(f"no extracted netlist {extracted / (plan.name + '.spice')}")
