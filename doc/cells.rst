@@ -668,3 +668,492 @@ clock lines. The widest trial gained one more step at ss and none at tt, for
 rate row and 20% below the ss one. By these trials, sizing within the energy rows
 does not close that gap. As for DIV2S_X1, the rate rows need less wiring on the
 clock nets or a latch with less clock load.
+
+DIV23_X1
+--------
+
+DIV23_X1 is the divide-by-2/3 stage of the modular programmable divider of the
+paper "A Family of Low-Power Truly Modular Programmable Dividers in Standard
+0.35-um CMOS Technology". You build a divider of N stages by clocking each stage
+from the previous stage's Q, feeding each stage's MOD_OUT to the previous stage's
+MOD_IN and tying MOD_IN of the last stage high. The chain then divides by
+2^N + p0 + 2 p1 + ... + 2^(N-1) p(N-1), any ratio from 2^N to 2^(N+1) - 1,
+where p0 is P of the first stage, which takes the input clock. MOD_OUT of the first
+stage and Q of the last stage run at the input rate divided by that ratio.
+
+The cell is built from two true single-phase clock flip-flops and is dynamic, so it
+keeps its state only while CLK runs. It has no reset and starts in any state. Its
+next-state rules below bring any start state into the normal sequence within two
+cycles of CLK.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - Clock, the input clock or the previous stage's Q. The state changes after
+       each rising edge.
+   * - P
+     - input
+     - Program bit. While P is high the stage divides by 3 once in each cycle of
+       MOD_IN.
+   * - MOD_IN
+     - input
+     - The next stage's MOD_OUT, or high at the last stage
+   * - Q
+     - output
+     - CLK divided by 2, or by 3 in the swallowing cycle, to the next stage's CLK
+   * - MOD_OUT
+     - output
+     - High for one cycle of CLK in each cycle of MOD_IN, to the previous stage's
+       MOD_IN
+   * - VDD, VSS
+     - supply
+     - VSS on the outer rails, VDD on the middle rail
+
+Operation
+~~~~~~~~~
+
+The stage holds two state bits, Q and M, and MOD_OUT follows M. At each rising edge
+of CLK:
+
+- Q goes high if Q is low, unless P and MOD_IN are high and M is low, which
+  swallows a cycle.
+- M goes high if MOD_IN is high and Q and M are both low.
+
+Otherwise each goes low.
+
+The next stage is clocked by Q, so MOD_IN changes shortly after a rising edge of Q
+and stays for one period of Q. The table follows one such period. With P low, Q
+rises again after the second cycle. With P high, the second cycle is swallowed and Q
+rises after the third, so the stage divides by 3.
+
+.. list-table:: One period of MOD_IN high, cycles of CLK from a rising edge of Q
+   :header-rows: 1
+
+   * - Cycle
+     - Q
+     - M and MOD_OUT
+     - State after the cycle, P low
+     - State after the cycle, P high
+   * - first
+     - high
+     - low
+     - Q low, M low
+     - Q low, M low
+   * - second
+     - low
+     - low
+     - Q high, M high
+     - Q low, M high
+   * - third (P high only)
+     - low
+     - high
+     -
+     - Q high, M low
+
+MOD_IN is sampled at the end of the second cycle, the first with Q low, two
+periods of CLK after the next stage may have changed it. The path from a rising
+edge of CLK through Q, the next stage and its MOD_OUT into this stage's first
+stages therefore has almost two clock periods. A first schematic that sampled
+MOD_IN in the first cycle, with Q high, stopped at 3.1 GHz at tt on that path
+(Sizes and circuits tried).
+
+Circuit
+~~~~~~~
+
+The divider flip-flop stores X, the inverse of Q. Its first stage drives A to
+the inverse of X while CLK is low, through XP3 and XP4 up and XN3 down. XN3 is in
+series with XN4, XN5 and XN6 in parallel, so A stays high while IB, PB and M are
+all low, which is the swallowed cycle. In that cycle the chain XP5 to XP8 (gated
+by Q, IB, PB and M) holds A high while X is high. The chain conducts only while Q
+is low in the swallowed cycle, when A is high already, so it never drives against
+the stage and needs no clock device of its own. The second stage precharges B
+while CLK is low and discharges it through XN7 and XN8 when CLK rises with A high.
+The third stage drives X to the inverse of B while CLK is high. XN11 and XP11
+drive Q from X.
+
+The end-of-cycle flip-flop stores M. Its first stage drives C high while CLK is
+low only if M, IB and Q are all low, through XP12 to XP15 in series, and XN12 to
+XN14 pull C low. Its second and third stages carry C to E and E to M as in the
+divider flip-flop. C is low in all but one cycle of each MOD_IN cycle, so E
+discharges and M rises only then. An inverter makes MN from M and a second one
+drives MOD_OUT. Two inverters make PB from P and IB from MOD_IN. The schematic is
+cells/DIV23_X1.spice.
+
+.. list-table:: Devices (cells/DIV23_X1.spice)
+   :header-rows: 1
+
+   * - Devices
+     - Function
+     - NMOS / PMOS width (um)
+   * - XN1, XP1
+     - P inverter, P to PB
+     - 0.15 / 0.15
+   * - XN2, XP2
+     - MOD_IN inverter, MOD_IN to IB
+     - 0.15 / 0.15
+   * - XP3, XP4
+     - divider's first stage, A up through X and CLK
+     - / 0.50
+   * - XP5, XP6, XP7, XP8
+     - divider's first stage, A held up through Q, IB, PB and M
+     - / 0.15
+   * - XN3, XN4, XN5, XN6
+     - divider's first stage, A down through X, then IB, PB or M
+     - 0.30 /
+   * - XN7, XN8, XP9
+     - divider's second stage, A to B (XN8 and XP9 clocked)
+     - 0.40 / 0.30
+   * - XN9, XN10, XP10
+     - divider's third stage, B to X (XN9 clocked)
+     - 0.40 / 0.50
+   * - XN11, XP11
+     - Q driver, X to Q
+     - 0.50 / 0.70
+   * - XP12, XP13, XP14, XP15
+     - end-of-cycle first stage, C up through M, IB, Q and CLK
+     - / 0.50
+   * - XN12, XN13, XN14
+     - end-of-cycle first stage, C down through M, IB or Q
+     - 0.15 /
+   * - XN15, XN16, XP16
+     - end-of-cycle second stage, C to E (XN16 and XP16 clocked)
+     - 0.30 / 0.22
+   * - XN17, XN18, XP17
+     - end-of-cycle third stage, E to M (XN17 clocked)
+     - 0.30 / 0.30
+   * - XN19, XP19
+     - MN inverter, M to MN
+     - 0.15 / 0.15
+   * - XN20, XP20
+     - MOD_OUT driver, MN to MOD_OUT
+     - 0.15 / 0.22
+
+The cell has 39 devices, all sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um and
+one finger. CLK drives eight gates of 2.92 um in all (XP4 and XP15 at 0.50 um,
+XN8 and XN9 at 0.40 um, XP9, XN16 and XN17 at 0.30 um, XP16 at 0.22 um).
+
+Layout
+~~~~~~
+
+The cell is 20 sites wide (9.60 um by 7.56 um, 72.6 um2) on the template of
+doc/template.rst and is drawn by the compact rules of DIV2S_X1, from
+src/dual_latch/modular.py. The lower row holds the second and third stages of both
+flip-flops, each on one NMOS strip of nine columns, with the two input inverters
+between them. The upper row holds the Q driver and both first stages on one PMOS
+strip, and the MN inverter and MOD_OUT driver after a break. The two first stages
+share the VDD and VSS columns at x = 4.95 um, where their M gates face each other.
+
+.. list-table:: Rows, left to right (columns 0.285 um apart)
+   :header-rows: 1
+
+   * - Row
+     - Diffusion columns and gates
+   * - lower, NMOS
+     - X, XN9, N9, XN10, VSS, XN8, N7, XN7, B from x = 0.675 um; then IB, XN2,
+       VSS, XN1, PB from x = 3.525 um; then M, XN17, N17, XN18, VSS, XN16, N15,
+       XN15, E from x = 5.52 um
+   * - lower, PMOS
+     - X, XP10, VDD, XP9, B from x = 1.245 um; then IB, XP2, VDD, XP1, PB from
+       x = 3.525 um; then M, XP17, VDD, XP16, E from x = 6.09 um
+   * - upper, NMOS
+     - Q, XN11, VSS from x = 0.96 um; then A, XN3, N3, XN4, VSS, XN5, N3, XN6, VSS,
+       XN12, C, XN13, VSS, XN14, C from x = 2.67 um; then MN, XN19, VSS, XN20,
+       MOD_OUT from x = 7.98 um
+   * - upper, PMOS
+     - Q, XP11, VDD, XP3, P3, XP4, A, XP5, P6, XP6, P5, XP7, P4, XP8, VDD, XP12,
+       P12, XP13, P13, XP14, P14, XP15, C from x = 0.96 um; then MN, XP19, VDD,
+       XP20, MOD_OUT from x = 7.98 um
+
+N7, N9, N15, N17, P3 and P12 to P14 are bare diffusion between two gates. P4, P5
+and P6 lie between the hold chain's narrow devices, whose diffusion is 0.30 um high
+beside each 0.15 um channel, so the devices' own diffusion joins them and no strip
+is drawn there. XN3 and XP5 stand in one column with separate gates, and XP3, XP4
+and XP15 have no NMOS in their columns. XN3's gate runs in poly along the NMOS side
+of the upper gap to the X gates of the Q driver and XP3, which are joined in the gap
+and contacted at x = 1.53 um.
+
+Seven nets cross the VDD rail on nine vertical Metal2 lines, CLK and IB on two each.
+
+.. list-table:: Metal2 lines across the VDD rail
+   :header-rows: 1
+
+   * - Net
+     - x (um)
+     - From the lower row
+     - To the upper row
+   * - X
+     - 1.67
+     - the divider block's X link
+     - the X gates' contact in the gap
+   * - CLK
+     - 2.24
+     - XN8's contact below its band
+     - XP4's contact beside the VDD rail
+   * - A
+     - 2.67
+     - XN7's contact beside the VDD rail
+     - the A link across the gap
+   * - IB
+     - 3.525
+     - IB's track beside the PMOS band
+     - XP6's contact beside the VDD rail
+   * - PB
+     - 4.38
+     - the PB link in the gap
+     - XP7's contact beside the VDD rail
+   * - M
+     - 5.09
+     - the end-of-cycle block's M link
+     - M's track below the NMOS band
+   * - IB
+     - 5.805
+     - IB's track beside the PMOS band
+     - XP13's contact beside the VDD rail
+   * - CLK
+     - 7.085
+     - XN16's contact below its band
+     - XP15's contact beside the VDD rail
+   * - C
+     - 7.515
+     - XN15's contact beside the VDD rail
+     - the C link along the gap
+
+The two CLK lines are joined in the lower row along the track below the NMOS band,
+from the divider block to XN16's contact. Across the shared supply columns the upper
+row has two tracks that pass, taken by Q and M, so IB reaches its two gates on two
+lines, joined in the lower row beside the PMOS band. Q runs in the upper row beside
+the PMOS band from its driver to XP5 and XP14, and M below the NMOS band from XN6
+and XN12 to the MN inverter. The pins are on Metal1: CLK on the lower row's track
+below the NMOS band, MOD_IN and P beside the lower VSS rail on pads widened over two
+crossings of the router's grid, and Q and MOD_OUT on the upper row's links across
+the gap at x = 0.96 um and 9.12 um.
+
+The cell's extracted wiring, signoff's figure DIV23_X1.wiring_fF, is bounded by a
+goal of at most 15 fF in signoff/dual-latch.toml. That is the compact estimate of
+12 fF (0.7 fF on each of the ten wired inner nets PB, IB, A, N3, B, X, C, E, M and
+MN, and 1.0 fF on each of the five pin nets) with a quarter more. The drawing
+extracts 14.90 fF. The table gives the capacitance on each net in signoff's
+extracted netlist of commit bda17a3 (``signoff run --only
+drc,lvs,pex,lef,abutment,original,goals``). A coupling between two signal nets
+counts on both, so the column adds up to more than the total.
+
+.. list-table:: Extracted wiring by net (fF)
+   :header-rows: 1
+
+   * - Net
+     - Capacitance
+     - Largest parts
+   * - CLK
+     - 4.15
+     - 1.31 to VSS, 0.67 to VDD, 0.36 to X, 0.33 to C, 0.32 to A
+   * - IB
+     - 3.01
+     - 0.75 to VDD, 0.58 to PB, 0.46 to M, 0.24 to Q, 0.23 to VSS
+   * - M
+     - 2.47
+     - 0.69 to VSS, 0.57 to PB, 0.46 to IB, 0.26 to VDD, 0.17 to C
+   * - PB
+     - 1.85
+     - 0.58 to IB, 0.57 to M, 0.37 to VDD, 0.12 to Q
+   * - Q
+     - 1.52
+     - 0.51 to VDD, 0.24 to IB, 0.15 to VSS, 0.13 to CLK, 0.12 to PB
+   * - X
+     - 1.43
+     - 0.40 to VSS, 0.36 to CLK, 0.30 to VDD, 0.12 to A, 0.11 to B
+   * - C
+     - 1.41
+     - 0.39 to VDD, 0.33 to CLK, 0.19 to VSS, 0.17 to M
+   * - A
+     - 1.23
+     - 0.32 to CLK, 0.31 to VDD, 0.20 to IB, 0.12 to X
+   * - B
+     - 0.71
+     - 0.23 to VDD, 0.15 to CLK, 0.11 to X
+   * - P, MOD_IN
+     - 0.64, 0.63
+     - about half to VSS
+   * - E, MN
+     - 0.63, 0.58
+     - about 0.25 to VDD each
+   * - N3
+     - 0.32
+     -
+   * - MOD_OUT
+     - 0.14
+     -
+   * - bare nodes
+     - 0.02 or less each
+     -
+
+IB, M and PB are large because each crosses the cell on long lines, but IB and PB
+change only with MOD_IN and P, and M once in each MOD_IN cycle, so they cost little
+energy. CLK is the net that costs the energy and the rate.
+
+Figures
+~~~~~~~
+
+No signoff bench measures DIV23_X1 yet, because tog_div23_x1 is not built. The
+figures below come from ngspice decks written for this guide and kept outside the
+repository, one thread each, with the kit's models (mos_tt at 1.2 V and 25 C,
+mos_ss at 1.08 V and 125 C). Each deck drives CLK from the kit's sg13g2_inv_1, fed
+by an ideal clock with 20 ps edges, and loads Q with a second DIV23_X1's CLK and
+2 fF, as the toggle benches do. The second stage's MOD_OUT drives MOD_IN, so
+MOD_IN toggles as in a chain. The second stage has P low and MOD_IN high.
+
+.. list-table:: The decks
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - fmax, divide-by-2
+     - P low. A rate passes when each of MOD_OUT's last 10 periods is 4 clock
+       periods and each of Q's is 2, within 2% of a clock period. Bisection from 1
+       to 8 GHz in 8 steps, so a rate is found to within 0.8%.
+   * - fmax, divide-by-3
+     - P high. The stage divides by 3 and by 2 in turn, so each MOD_OUT period is 5
+       clock periods and Q's periods are 2 and 3.
+   * - Energy per output cycle at a 1 GHz clock
+     - P low. The cell's VDD charge plus the clock pin's share (the driver's supply
+       less that of an identical unloaded driver) over 16 output cycles, after 12
+       clock cycles, times the supply
+   * - Chain
+     - Four stages, the first clocked through sg13g2_inv_1, the last with MOD_IN
+       high and 2 fF on Q. P of the stages is the ratio less 16 in binary. A ratio
+       passes when each of the last 5 periods of the first stage's MOD_OUT and of
+       the last stage's Q is the ratio times the clock period, within 2% of a clock
+       period.
+
+The table puts the schematic (cells/DIV23_X1.spice of commit 0d616f8, no wiring
+and no junction areas) beside the extracted cell (``signoff extract
+signoff/dual-latch.toml`` at commit bda17a3).
+
+.. list-table:: DIV23_X1, schematic and extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - ss schematic
+     - ss extracted
+   * - fmax, divide-by-2
+     - 4.35 GHz
+     - 3.41 GHz
+     - 2.69 GHz
+     - 2.04 GHz
+   * - fmax, divide-by-3
+     - 4.01 GHz
+     - 3.33 GHz
+     - 2.59 GHz
+     - 1.99 GHz
+   * - Energy per output cycle at a 1 GHz clock, divide-by-2
+     - 49.6 fJ
+     - 73.2 fJ
+     - 39.4 fJ
+     - 58.9 fJ
+   * - of which the clock pin's share
+     - 12.8 fJ
+     - 23.1 fJ
+     - 10.3 fJ
+     - 18.5 fJ
+   * - Chain of four, ratios 16, 23 and 31
+     - exact at 1 and 3.8 GHz
+     - exact at 1 and 3.2 GHz
+     - exact at 1 and 2.4 GHz
+     - exact at 1 and 1.9 GHz
+
+The rate rows take the lower of the two modes. By these decks the extracted cell
+meets the rate rows (3.2 GHz at tt, 1.8 GHz at ss) and the energy rows (90 fJ at
+tt, 75 fJ at ss), and its area, 72.6 um2 by signoff's figure, meets the area row
+(160 um2) and its stretch (87.1 um2). It misses the stretch rows for rate and
+energy (4.5 GHz and 45 fJ at tt). The drawing costs 17% of the rate at tt and 23%
+at ss, and 48% more energy at tt and 49% at ss. The clock pin's share nearly
+doubles, because CLK carries 4.15 fF of wiring besides its 2.92 um of gates, and
+the load stage's CLK pin, which Q drives, is as heavy.
+
+Sizes and circuits tried
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The circuit and widths of this guide came from the trials below, each measured with
+the decks of Figures. Trials 1 and 2 were not committed and were judged within 5%
+of a clock period rather than 2%. Widths are NMOS / PMOS in um.
+
+.. list-table:: Trials (rates in divide-by-2 and divide-by-3, energy in divide-by-2)
+   :header-rows: 1
+
+   * - #
+     - Circuit and drawing
+     - tt
+     - ss
+     - Run
+   * - 1
+     - 30 devices. MOD_IN sampled in the cycle with Q high, the divider's first
+       stage gated by the end-of-cycle node and an inverted P, the end-of-cycle
+       first stage a NAND of MOD_IN and Q
+     - 3.12, 3.09 GHz, 52.2 fJ
+     - 1.92, 1.90 GHz, 41.4 fJ
+     - schematic, not committed
+   * - 2
+     - 34 devices. MOD_IN sampled at the end of Q's first low cycle, the swallow
+       term from a static NAND of P, MOD_IN and the end-of-cycle node, which
+       stores the inverse of M
+     - 5.08, 3.61 GHz, 50.9 fJ
+     - 3.22, 2.37 GHz, 40.4 fJ
+     - schematic, not committed
+   * - 3
+     - 38 devices. The logic of this guide, with the divider's hold chain ending
+       under its clock device and the end-of-cycle first stage at 0.15 / 0.30
+     - 4.08, 3.98 GHz, 47.3 fJ
+     - 2.48, 2.44 GHz, 37.7 fJ
+     - schematic of commit 0d73f2d
+   * - 4
+     - 39 devices. The hold chain gated by Q beside A, as in this guide, the
+       end-of-cycle first stage at 0.15 / 0.30
+     - 4.04, 3.95 GHz, 47.1 fJ
+     - 2.46, 2.40 GHz, 37.6 fJ
+     - schematic of commit 738ab72
+   * - 4, drawn
+     - Trial 4 drawn, 15.63 fF of wiring
+     - 2.76, 2.69 GHz, 73.9 fJ
+     - 1.61, 1.60 GHz, 59.3 fJ
+     - extracted at commit 3abd684
+   * - 5
+     - The end-of-cycle first stage's PMOS at 0.50, as in this guide
+     - 4.35, 4.01 GHz, 49.6 fJ
+     - 2.69, 2.59 GHz, 39.4 fJ
+     - schematic of commit 0d616f8
+   * - 5, drawn
+     - Trial 5 drawn, 15.18 fF of wiring
+     - 3.41, 3.33 GHz, 73.7 fJ
+     - 2.04, 1.99 GHz, 59.3 fJ
+     - extracted at commit 0d616f8
+   * - 5, redrawn
+     - This guide's drawing, 14.90 fF of wiring
+     - 3.41, 3.33 GHz, 73.2 fJ
+     - 2.04, 1.99 GHz, 58.9 fJ
+     - extracted at commit bda17a3
+
+Trial 1 stopped on the path from CLK through Q and the next stage's MOD_OUT, which
+had one clock period. Trial 2 was slowest in divide-by-3, where its swallow term
+passes through the static NAND. Trial 4's drawing stopped at 2.8 GHz at tt in the
+end-of-cycle flip-flop. In a run of its extracted netlist at 3 GHz, C rose to only
+0.70 V in the half period after Q fell, through the four 0.30 um PMOS in series with
+about 1.5 fF of wiring on C, so M never rose. With the PMOS at 0.50 um the drawing
+divides up to 3.41 GHz at about the same energy. In the same netlist of trial 4,
+removing the wiring of CLK raised the divide-by-2 rate at tt to 3.13 GHz, removing
+Q's to 2.82 GHz and removing both to 3.23 GHz (bisections of 6 steps from 2 to 6
+GHz), so the rest of the drawing's loss is in the junctions and inner wiring.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+DIV23_X1 has no Verilog model or Liberty yet, and ``dl char`` leaves it out until
+it is characterised. signoff's toggle bench tog_div23_x1 and the chain bench are
+not built, so signoff has judged none of its rate, energy or fmin rows, and the
+routed block has no DIV23_X1 chain. Its hold time with CLK stopped, which sets its
+fmin row, was not measured. signoff/pending lists these items.
