@@ -30,10 +30,10 @@ XN10 N9 B VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 XN11 Q X VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 XP11 Q X VDD VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 m=1
 * end-of-cycle first stage, C = !(M | IB | Q) while CLK is low
-XP12 P12 M VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XP13 P13 IB P12 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XP14 P14 Q P13 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XP15 C CLK P14 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XP12 P12 M VDD VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 m=1
+XP13 P13 IB P12 VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 m=1
+XP14 P14 Q P13 VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 m=1
+XP15 C CLK P14 VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 m=1
 XN12 C M VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XN13 C IB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XN14 C Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1

@@ -27,14 +27,14 @@ CLK_STEP = 0.71
 # Pins on the VSS-side track widen to cover two crossings of the router's grid
 PIN_BOTTOM = 0.40
 PIN_TOP = 0.60
-MOD_IN_PIN = (2.80, 3.49)
-P_PIN = (4.67, 5.36)
+MOD_IN_PIN = (2.86, 3.49)
+P_PIN = (4.67, 5.30)
 MOD_IN_PAD = 3.36
 P_PAD = 4.80
 
 # X's pad in the upper gap reaches right for Metal1's least area. XN3's poly
 # reaches the X gates below the PMOS gates' ends and clear of the NMOS lands.
-X_REACH = 1.5
+X_REACH = 1.0
 X_WIRE_Y = 1.575
 
 # Metal2 lines across the VDD rail, in grid steps
@@ -55,7 +55,7 @@ WIDTHS = {
     "XP9": 0.30, "XN7": 0.40, "XN8": 0.40,
     "XP10": 0.50, "XN9": 0.40, "XN10": 0.40,
     "XN11": 0.50, "XP11": 0.70,
-    "XP12": 0.50, "XP13": 0.50, "XP14": 0.50, "XP15": 0.50,
+    "XP12": 0.70, "XP13": 0.70, "XP14": 0.70, "XP15": 0.70,
     "XN12": 0.15, "XN13": 0.15, "XN14": 0.15,
     "XP16": 0.22, "XN15": 0.30, "XN16": 0.30,
     "XP17": 0.30, "XN17": 0.30, "XN18": 0.30,
@@ -267,11 +267,12 @@ def draw_upper(cell):
     cell.via(row, x(A_LINE), GAP_Y)
     cell.metal1(row, [(x(6), N_LAND_Y), (x(6), GAP_Y), (x(10), GAP_Y), (x(10), N_LAND_Y)])
 
-    # Run Q from its driver beside the PMOS band to the gates of XP5 and the end-of-cycle stage
+    # Run Q from its driver beside the PMOS band to the gates of XP5 and XP14. XP14
+    # is too wide for a pad beside its band, so Q steps up to a pad beside the rail.
     link(cell, row, x(-2))
-    cell.metal1(row, [(x(-2), P_LAND_Y), (x(-2), BAND_IN), (x(17), BAND_IN)])
+    cell.metal1(row, [(x(-2), P_LAND_Y), (x(-2), BAND_IN), (x(17), BAND_IN), (x(17), RAIL_IN)])
     cell.gate(row, "XP5", [(x(5), BAND_IN)], pad=True)
-    cell.gate(row, "XP14", [(x(17), BAND_IN)], pad=True)
+    cell.gate(row, "XP14", [(x(17), RAIL_IN)], pad=True)
 
     # Gate IB and PB beside the VDD rail, PB's line a step right of its gate
     for name, line in (("XP6", IB_LEFT_LINE), ("XP13", IB_RIGHT_LINE)):
