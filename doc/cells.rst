@@ -816,7 +816,7 @@ cells/DIV23_X1.spice.
      - 0.50 / 0.70
    * - XP12, XP13, XP14, XP15
      - end-of-cycle first stage, C up through M, IB, Q and CLK
-     - / 0.50
+     - / 0.70
    * - XN12, XN13, XN14
      - end-of-cycle first stage, C down through M, IB or Q
      - 0.15 /
@@ -834,8 +834,8 @@ cells/DIV23_X1.spice.
      - 0.15 / 0.22
 
 The cell has 39 devices, all sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um and
-one finger. CLK drives eight gates of 2.92 um in all (XP4 and XP15 at 0.50 um,
-XN8 and XN9 at 0.40 um, XP9, XN16 and XN17 at 0.30 um, XP16 at 0.22 um).
+one finger. CLK drives eight gates of 3.12 um in all (XP15 at 0.70 um, XP4 at
+0.50 um, XN8 and XN9 at 0.40 um, XP9, XN16 and XN17 at 0.30 um, XP16 at 0.22 um).
 
 Layout
 ~~~~~~
@@ -927,18 +927,19 @@ The two CLK lines are joined in the lower row along the track below the NMOS ban
 from the divider block to XN16's contact. Across the shared supply columns the upper
 row has two tracks that pass, taken by Q and M, so IB reaches its two gates on two
 lines, joined in the lower row beside the PMOS band. Q runs in the upper row beside
-the PMOS band from its driver to XP5 and XP14, and M below the NMOS band from XN6
-and XN12 to the MN inverter. The pins are on Metal1: CLK on the lower row's track
-below the NMOS band, MOD_IN and P beside the lower VSS rail on pads widened over two
-crossings of the router's grid, and Q and MOD_OUT on the upper row's links across
-the gap at x = 0.96 um and 9.12 um.
+the PMOS band from its driver to XP5 and steps up to XP14's contact beside the VDD
+rail, because XP14 is too wide for a contact beside its band. M runs below the NMOS
+band from XN6 and XN12 to the MN inverter. The pins are on Metal1: CLK on the lower
+row's track below the NMOS band, MOD_IN and P beside the lower VSS rail on pads
+widened over two crossings of the router's grid, and Q and MOD_OUT on the upper
+row's links across the gap at x = 0.96 um and 9.12 um.
 
 The cell's extracted wiring, signoff's figure DIV23_X1.wiring_fF, is bounded by a
 goal of at most 15 fF in signoff/dual-latch.toml. That is the compact estimate of
 12 fF (0.7 fF on each of the ten wired inner nets PB, IB, A, N3, B, X, C, E, M and
 MN, and 1.0 fF on each of the five pin nets) with a quarter more. The drawing
-extracts 14.90 fF. The table gives the capacitance on each net in signoff's
-extracted netlist of commit bda17a3 (``signoff run --only
+extracts 14.94 fF. The table gives the capacitance on each net in signoff's
+extracted netlist of commit 4b90eda (``signoff run --only
 drc,lvs,pex,lef,abutment,original,goals``). A coupling between two signal nets
 counts on both, so the column adds up to more than the total.
 
@@ -949,26 +950,26 @@ counts on both, so the column adds up to more than the total.
      - Capacitance
      - Largest parts
    * - CLK
-     - 4.15
-     - 1.31 to VSS, 0.67 to VDD, 0.36 to X, 0.33 to C, 0.32 to A
+     - 4.14
+     - 1.32 to VSS, 0.65 to VDD, 0.36 to X, 0.33 to C, 0.32 to A
    * - IB
-     - 3.01
-     - 0.75 to VDD, 0.58 to PB, 0.46 to M, 0.24 to Q, 0.23 to VSS
+     - 3.02
+     - 0.73 to VDD, 0.58 to PB, 0.46 to M, 0.29 to Q, 0.23 to VSS
    * - M
-     - 2.47
+     - 2.48
      - 0.69 to VSS, 0.57 to PB, 0.46 to IB, 0.26 to VDD, 0.17 to C
    * - PB
      - 1.85
-     - 0.58 to IB, 0.57 to M, 0.37 to VDD, 0.12 to Q
+     - 0.58 to IB, 0.57 to M, 0.36 to VDD, 0.12 to Q
    * - Q
-     - 1.52
-     - 0.51 to VDD, 0.24 to IB, 0.15 to VSS, 0.13 to CLK, 0.12 to PB
+     - 1.68
+     - 0.57 to VDD, 0.29 to IB, 0.17 to CLK, 0.15 to VSS, 0.12 to PB
    * - X
-     - 1.43
-     - 0.40 to VSS, 0.36 to CLK, 0.30 to VDD, 0.12 to A, 0.11 to B
+     - 1.41
+     - 0.39 to VSS, 0.36 to CLK, 0.30 to VDD, 0.12 to A, 0.11 to B
    * - C
      - 1.41
-     - 0.39 to VDD, 0.33 to CLK, 0.19 to VSS, 0.17 to M
+     - 0.38 to VDD, 0.33 to CLK, 0.19 to VSS, 0.17 to M
    * - A
      - 1.23
      - 0.32 to CLK, 0.31 to VDD, 0.20 to IB, 0.12 to X
@@ -976,7 +977,7 @@ counts on both, so the column adds up to more than the total.
      - 0.71
      - 0.23 to VDD, 0.15 to CLK, 0.11 to X
    * - P, MOD_IN
-     - 0.64, 0.63
+     - 0.61, 0.60
      - about half to VSS
    * - E, MN
      - 0.63, 0.58
@@ -1029,9 +1030,9 @@ MOD_IN toggles as in a chain. The second stage has P low and MOD_IN high.
        the last stage's Q is the ratio times the clock period, within 2% of a clock
        period.
 
-The table puts the schematic (cells/DIV23_X1.spice of commit 0d616f8, no wiring
+The table puts the schematic (cells/DIV23_X1.spice of commit 4b90eda, no wiring
 and no junction areas) beside the extracted cell (``signoff extract
-signoff/dual-latch.toml`` at commit bda17a3).
+signoff/dual-latch.toml`` at commit 4b90eda).
 
 .. list-table:: DIV23_X1, schematic and extracted
    :header-rows: 1
@@ -1042,28 +1043,28 @@ signoff/dual-latch.toml`` at commit bda17a3).
      - ss schematic
      - ss extracted
    * - fmax, divide-by-2
-     - 4.35 GHz
-     - 3.41 GHz
-     - 2.69 GHz
-     - 2.04 GHz
+     - 4.49 GHz
+     - 3.64 GHz
+     - 2.81 GHz
+     - 2.20 GHz
    * - fmax, divide-by-3
      - 4.01 GHz
-     - 3.33 GHz
-     - 2.59 GHz
-     - 1.99 GHz
+     - 3.47 GHz
+     - 2.61 GHz
+     - 2.11 GHz
    * - Energy per output cycle at a 1 GHz clock, divide-by-2
-     - 49.6 fJ
-     - 73.2 fJ
-     - 39.4 fJ
-     - 58.9 fJ
+     - 51.9 fJ
+     - 74.8 fJ
+     - 41.2 fJ
+     - 60.2 fJ
    * - of which the clock pin's share
-     - 12.8 fJ
-     - 23.1 fJ
-     - 10.3 fJ
-     - 18.5 fJ
+     - 13.5 fJ
+     - 23.5 fJ
+     - 10.8 fJ
+     - 18.8 fJ
    * - Chain of four, ratios 16, 23 and 31
      - exact at 1 and 3.8 GHz
-     - exact at 1 and 3.2 GHz
+     - exact at 1 and 3.3 GHz
      - exact at 1 and 2.4 GHz
      - exact at 1 and 1.9 GHz
 
@@ -1071,10 +1072,10 @@ The rate rows take the lower of the two modes. By these decks the extracted cell
 meets the rate rows (3.2 GHz at tt, 1.8 GHz at ss) and the energy rows (90 fJ at
 tt, 75 fJ at ss), and its area, 72.6 um2 by signoff's figure, meets the area row
 (160 um2) and its stretch (87.1 um2). It misses the stretch rows for rate and
-energy (4.5 GHz and 45 fJ at tt). The drawing costs 17% of the rate at tt and 23%
-at ss, and 48% more energy at tt and 49% at ss. The clock pin's share nearly
-doubles, because CLK carries 4.15 fF of wiring besides its 2.92 um of gates, and
-the load stage's CLK pin, which Q drives, is as heavy.
+energy (4.5 GHz and 45 fJ at tt). The drawing costs 13% of the rate at tt and 19%
+at ss, and 44% more energy at tt and 46% at ss. The clock pin's share grows by
+three quarters, because CLK carries 4.14 fF of wiring besides its 3.12 um of gates,
+and the load stage's CLK pin, which Q drives, is as heavy.
 
 Sizes and circuits tried
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1133,10 +1134,22 @@ of a clock period rather than 2%. Widths are NMOS / PMOS in um.
      - 2.04, 1.99 GHz, 59.3 fJ
      - extracted at commit 0d616f8
    * - 5, redrawn
-     - This guide's drawing, 14.90 fF of wiring
+     - Trial 5 with its Metal2 lines further apart and narrower input pins,
+       14.90 fF of wiring
      - 3.41, 3.33 GHz, 73.2 fJ
      - 2.04, 1.99 GHz, 58.9 fJ
      - extracted at commit bda17a3
+   * - 6
+     - The end-of-cycle first stage's PMOS at 0.70, as in this guide
+     - 4.49, 4.01 GHz, 51.9 fJ
+     - 2.81, 2.61 GHz, 41.2 fJ
+     - schematic of commit 4b90eda
+   * - 6, drawn
+     - This guide's drawing, with XP14 contacted beside the VDD rail, 14.94 fF of
+       wiring
+     - 3.64, 3.47 GHz, 74.8 fJ
+     - 2.20, 2.11 GHz, 60.2 fJ
+     - extracted at commit 4b90eda
 
 Trial 1 stopped on the path from CLK through Q and the next stage's MOD_OUT, which
 had one clock period. Trial 2 was slowest in divide-by-3, where its swallow term
@@ -1148,6 +1161,16 @@ divides up to 3.41 GHz at about the same energy. In the same netlist of trial 4,
 removing the wiring of CLK raised the divide-by-2 rate at tt to 3.13 GHz, removing
 Q's to 2.82 GHz and removing both to 3.23 GHz (bisections of 6 steps from 2 to 6
 GHz), so the rest of the drawing's loss is in the junctions and inner wiring.
+
+Trial 5 redrawn met the tt rate row by 4% in divide-by-3, so its extracted netlist
+was run with device widths edited and its wiring and junctions kept (bisections of 7
+steps from 2.8 to 4.2 GHz, divide-by-3 at tt). From 3.32 GHz, the end-of-cycle first
+stage's PMOS at 0.70 um gave 3.51 GHz, the Q driver at 0.70 / 1.00 gave 3.39 GHz,
+the divider's NMOS XN7 and XN8 at 0.50 um with XP10 at 0.60 um gave 3.42 GHz, the
+end-of-cycle second and third stages at 0.40 um gave 3.38 GHz, and XP3 and XP4 at
+0.70 um gave 3.28 GHz. These edits were not drawn, so they only guided the choice.
+XN8 at 0.50 um would leave no room for its contact below the band, and the PMOS at
+0.70 um became trial 6.
 
 What was not run
 ~~~~~~~~~~~~~~~~
