@@ -16,6 +16,10 @@ FUNCTIONS = {
                 "rate. The cell is dynamic and keeps its state only while CLK runs above its "
                 "lowest rate. It has no reset and powers up in either state. The Verilog "
                 "model and Liberty take state 0.",
+    "DIV23_X1": "Q divides CLK by 2, and by 3 once in each cycle of MOD_IN while P is high, "
+                "swallowing one clock cycle with Q low. MOD_OUT is high for one clock cycle in "
+                "each cycle of MOD_IN and goes to the previous stage's MOD_IN. The cell is "
+                "dynamic and keeps its state only while CLK runs above its lowest rate.",
 }
 KIT_CELL = "sg13g2_dfrbp_1 as a toggle"
 NO_RESULTS = "no signoff results in {run}: run `make` or `signoff run signoff/dual-latch.toml` first"
