@@ -1521,11 +1521,27 @@ end-of-cycle second and third stages at 0.40 um gave 3.38 GHz, and XP3 and XP4 a
 XN8 at 0.50 um would leave no room for its contact below the band, and the PMOS at
 0.70 um became trial 6.
 
+Chain
+~~~~~
+
+The chain bench chain_div23 runs four extracted DIV23_X1 in a chain, programmed
+for ratios 16, 23 and 31 (Characterisation, section Chain bench). The figures of
+record are those of the rows div23_chain_divides_16, div23_chain_divides_23 and
+div23_chain_divides_31 in the ``signoff run`` of CI, at a 1 GHz clock and at 0.9
+times the cell's fmax (2.94 GHz at tt, 1.77 GHz at ss), at both corners.
+
 What was not run
 ~~~~~~~~~~~~~~~~
 
-DIV23_X1 has no Verilog model or Liberty yet, and ``dl char`` leaves it out until
-it is characterised. signoff's toggle bench tog_div23_x1 and the chain bench are
-not built, so signoff has judged none of its rate, energy or fmin rows, and the
-routed block has no DIV23_X1 chain. Its hold time with CLK stopped, which sets its
-fmin row, was not measured. signoff/pending lists these items.
+DIV23_X1 has no Verilog model or Liberty in the project yet, and ``dl char`` leaves
+it out. Its characterisation exists on the branch div23-char-merge, but that run
+characterised an earlier drawing, and on this drawing one leakage state converges
+only through ngspice's transient operating point, which ``dl char`` refuses.
+signoff's toggle bench tog_div23_x1 is not part of the project yet. Its development
+runs took more than 30 minutes a corner, most of it in eight clock stops, and at ss
+its divide-by-2 check rejected the cell, whose Q periods spread by 4% of a clock
+period as MOD_IN moves. So signoff has judged none of the cell's rate, energy or
+fmin rows. The development runs gave a divide-by-3 rate of 3.27 GHz at tt and
+1.97 GHz at ss, 72.5 fJ at tt and 58.5 fJ at ss, and a shortest clock stop of about
+3.6 us at ss (fmin about 140 kHz), none of them judged. The routed block has no
+DIV23_X1 chain yet. signoff/pending lists these items.

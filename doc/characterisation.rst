@@ -375,3 +375,54 @@ DIV2SR_X1 and its reset searches it took 9 min 16 s at commit a156ee8 and
 outside CI, with other simulations running on the other cores. With DIV2T_X1 as
 well it took 5 min 12 s at commit 3d8f289 on two cores (``taskset -c 5,6``),
 with other simulations on the other cores.
+
+Chain bench
+-----------
+
+The bench chain_div23 checks that four extracted DIV23_X1 divide as a modular
+divider chain. Stage i's Q drives stage i+1's CLK, stage i+1's MOD_OUT drives
+stage i's MOD_IN, and the last stage's MOD_IN is tied high. A kit inverter,
+driven by an ideal clock with 20 ps edges, drives the first stage's CLK. The
+chain divides by 16 + p0 + 2 p1 + 4 p2 + 8 p3, where p0 to p3 are the P pins of
+stages 0 to 3. The deck holds three chains, one for each ratio, each on its own
+supply:
+
+.. list-table:: Ratios of chain_div23
+   :header-rows: 1
+
+   * - Ratio
+     - p0
+     - p1
+     - p2
+     - p3
+   * - 16
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 23
+     - 1
+     - 1
+     - 1
+     - 0
+   * - 31
+     - 1
+     - 1
+     - 1
+     - 1
+
+The deck runs 341 input periods (11 cycles of ratio 31) at 1 GHz and again at
+0.9 times the cell's fmax. It takes fmax from a fixed table per corner: 3.27 GHz at tt and 1.97 GHz at ss,
+the divide-by-3 rates of the extracted cell in a toggle bench that is still in
+development and not part of the project, so signoff has not judged them. The schematic run
+uses the same table. The post script benches/chain_post.py counts the rising
+edges of the first stage's CLK between successive rising edges of its MOD_OUT,
+over MOD_OUT's last 8 cycles. divides_N_at_1ghz and divides_N_at_0p9fmax are 1
+where all 8 counts equal N, and divides_N is the lesser of the two. A MOD_OUT
+with fewer than 9 rising edges counts as not dividing, and a missing or garbled
+waveform fails the run.
+
+tests/test_chain_post.py holds the post script to a hand count. The case
+tests/cases/chain_div23_hand.txt is a short waveform of the clock and the first
+MOD_OUT of one chain, resampled at six points a clock period by
+tests/cases/chain_div23_hand.py from a run of the bench.

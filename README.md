@@ -16,7 +16,8 @@ divider, sg13g2_dfrbp_1 wired as a toggle.
 | DIV2S_X1 | static latch pair in CMOS with transmission-gate latches, clocked keepers and an internal clock inverter | CLK in; Q, Q_N out | drawn and characterised at typ and slow |
 | DIV2SR_X1 | DIV2S_X1 with an asynchronous active-low reset: a NAND in place of the first latch's inverter and a clocked NAND keeper in the second latch | CLK, RESET_B in; Q, Q_N out | drawn and characterised at typ and slow, misses its rate rows (doc/cells.rst) |
 | DIV2T_X1 | true single-phase clock (TSPC) divider, dynamic: a nine-transistor Yuan-Svensson divider with an output buffer and Q_N from Q | CLK in; Q, Q_N out | drawn and characterised at typ and slow, with its lowest clock rate from four clock stops |
-| DIV23_X1, DIV2S_X2, DIV2T_X2 | divide-by-2/3 and X2 variants | | not built yet |
+| DIV23_X1 | divide-by-2/3 stage of a modular programmable divider: two TSPC flip-flops with the swallow and end-of-cycle gating in their first stages, dynamic | CLK, P, MOD_IN in; Q, MOD_OUT out | drawn and checked in a four-stage chain (chain_div23); not characterised yet, and its toggle bench is not built yet |
+| DIV2S_X2, DIV2T_X2 | X2 variants | | not built yet |
 | DIV2CML_NKA, DIV2CML_KA | MOS CML blocks without and with keep-alive current | | not built yet |
 
 Q toggles on each rising edge of CLK. DIV2S_X1 and DIV2T_X1 have no reset and start
