@@ -1525,10 +1525,14 @@ Chain
 ~~~~~
 
 The chain bench chain_div23 runs four extracted DIV23_X1 in a chain, programmed
-for ratios 16, 23 and 31 (Characterisation, section Chain bench). The figures of
-record are those of the rows div23_chain_divides_16, div23_chain_divides_23 and
-div23_chain_divides_31 in the ``signoff run`` of CI, at a 1 GHz clock and at 0.9
-times the cell's fmax (2.94 GHz at tt, 1.77 GHz at ss), at both corners.
+for ratios 16, 23 and 31 (Characterisation, section Chain bench), at a 1 GHz clock
+and at 0.9 times the cell's fmax (2.94 GHz at tt, 1.77 GHz at ss). In the ``signoff
+run`` of CI on a fresh clone of commit e2253f3, each chain divided by exactly its
+ratio over the last 8 cycles of the first stage's MOD_OUT at tt, at both clocks. At
+ss ngspice found no operating point for the deck (transient operating point, time
+step too small at the first chain's clock node), so the rows
+div23_chain_divides_16, div23_chain_divides_23 and div23_chain_divides_31 have no
+ss value and stay in signoff/pending.
 
 What was not run
 ~~~~~~~~~~~~~~~~
