@@ -1,7 +1,8 @@
 """Divide-by-2/3 stages"""
 
-from .layout import GAP_Y, LAND, N_LAND_Y, P_LAND_Y, POLY_PAD, VIA1_PAD, Mos, Plan, row_y
+from .layout import GAP_Y, N_LAND_Y, P_LAND_Y, POLY_PAD, VIA1_PAD, Mos, Plan, row_y
 from .static import BAND_IN, BAND_OUT, BESIDE_SUPPLY, NMOS, PITCH, PMOS, RAIL_IN, RAIL_OUT, RAIL_TRACK
+from .tspc import bridge
 
 SITES = 20
 
@@ -96,20 +97,6 @@ DEVICES = [
 
 def at(step):
     return round(round((FIRST + PITCH * step) / GRID) * GRID, 3)
-
-
-def bridge(cell, row, band, x0, x1):
-    """Uncontacted diffusion between two gates of one strip."""
-    names = [name for name, (r, x, _, _) in cell.channels.items()
-             if r == row and cell.devices[name].band == band and x in (x0, x1)]
-    width = min(cell.devices[name].w for name in names)
-    # Narrower devices have wider diffusion beside their gates, which already overlaps
-    if width < LAND:
-        return
-    if band == "n":
-        cell.rect("Activ", row, x0, N_LAND_Y + LAND / 2 - width, x1, N_LAND_Y + LAND / 2)
-    else:
-        cell.rect("Activ", row, x0, P_LAND_Y - LAND / 2, x1, P_LAND_Y - LAND / 2 + width)
 
 
 def link(cell, row, x):

@@ -89,6 +89,9 @@ def bridge(cell, row, band, x0, x1):
     names = [name for name, (r, x, _, _) in cell.channels.items()
              if r == row and cell.devices[name].band == band and x in (x0, x1)]
     width = min(cell.devices[name].w for name in names)
+    # Narrower devices have wider diffusion beside their gates, which already overlaps
+    if width < LAND:
+        return
     if band == "n":
         cell.rect("Activ", row, x0, N_LAND_Y + LAND / 2 - width, x1, N_LAND_Y + LAND / 2)
     else:
