@@ -225,3 +225,87 @@ def test_swing_just_inside_and_just_past_each_level():
     assert crosscheck.divides_by_two(*swinging(0.099 * VDD, 0.901 * VDD), VDD, 4.0, 40.0)
     assert not crosscheck.divides_by_two(*swinging(0.101 * VDD, VDD), VDD, 4.0, 40.0)
     assert not crosscheck.divides_by_two(*swinging(0.0, 0.899 * VDD), VDD, 4.0, 40.0)
+
+
+def written_library(tmp_path, loads, min_period=None):
+    """The case library with these max_capacitance values on Q and Q_N."""
+    data = json.loads((CASES / "char_typ.json").read_text())
+    cell = data["cells"][0]
+    for pin, load in loads.items():
+        cell["outputs"][pin]["max_capacitance_pf"] = load
+    if min_period is not None:
+        cell["inputs"]["CLK"]["min_period_ns"] = min_period
+    return liberty.write(tmp_path / "typ.lib", data)
+
+
+@pytest.mark.parametrize("loads", [{"Q": 0.008, "Q_N": 0.001}, {"Q": 0.001, "Q_N": 0.008}])
+def test_liberty_figures_max_capacitance_of_each_output(tmp_path, loads):
+    figures = crosscheck.liberty_figures(written_library(tmp_path, loads))
+    assert figures["max_capacitance_pf"] == pytest.approx(loads)
+
+
+def test_liberty_figures_missing_max_capacitance(tmp_path):
+    path = written_library(tmp_path, {"Q": 0.008, "Q_N": 0.001})
+    text = path.read_text()
+    path.write_text(text.replace("max_capacitance : 0.001;", ""))
+    with pytest.raises(crosscheck.CrossError, match="max_capacitance"):
+        crosscheck.liberty_figures(path)
+
+
+def test_next_stage_is_clocked_by_q_with_its_clear_high():
+    from dual_latch.generate import plan_for
+
+    assert crosscheck.next_stage(plan_for("DIV2SR_X1")) == ["xnext q vdd next_q next_q_n vdd vss DIV2SR_X1"]
+    assert crosscheck.next_stage(plan_for("DIV2S_X1")) == ["xnext q next_q next_q_n vdd vss DIV2S_X1"]
+
+
+def test_period_setups_take_the_liberty_loads(tmp_path):
+    from dual_latch.generate import plan_for
+
+    path = written_library(tmp_path, {"Q": 0.008, "Q_N": 0.001})
+    min_period, setups = crosscheck.period_setups(plan_for("DIV2S_X1"), path)
+    assert min_period == pytest.approx(crosscheck.liberty_figures(path)["min_period_ns"])
+    assert setups["divides_max_load"][:2] == (1.05, {"Q": pytest.approx(0.008), "Q_N": pytest.approx(0.001)})
+    assert setups["divides_next_stage"][1] == {"Q": 0.002, "Q_N": None}
+    assert setups["divides_next_stage"][2][0].startswith("xnext q ")
+
+
+def trial_slews(tmp_path, monkeypatch, min_period):
+    """The transitions each period trial is simulated at, with every trial dividing."""
+    from dual_latch import char
+    from dual_latch.generate import plan_for
+
+    path = written_library(tmp_path, {"Q": 0.008, "Q_N": 0.001}, min_period)
+    runs = {}
+    monkeypatch.setattr(char, "copy_spiceinit", lambda run_dir: None)
+
+    def fake_simulate(run_dir, name, text):
+        runs.setdefault(name.split("_")[0] + "_" + name.split("_")[1], []).append(
+            float(text.split("alterparam slew=")[1].split("n")[0]))
+        return {"time": np.array([0.0, 1.0]), "v(clk)": None, "v(q)": None}
+
+    monkeypatch.setattr(crosscheck, "simulate", fake_simulate)
+    monkeypatch.setattr(crosscheck, "divides_by_two", lambda *args: True)
+    figures = crosscheck.period_figures(plan_for("DIV2S_X1"), "dut.spice", char.CORNERS["typ"], path, tmp_path)
+    return runs, figures
+
+
+def test_a_trial_that_must_divide_leaves_out_a_transition_below_its_floor(tmp_path, monkeypatch):
+    # 1.05 x 0.2 ns is below the 0.293 ns floor of the 0.08 ns search, and 0.8 x 0.2 ns above 0.08 ns
+    runs, figures = trial_slews(tmp_path, monkeypatch, 0.2)
+    assert runs["divides_max"] == [0.02]
+    assert runs["divides_next"] == [0.02]
+    assert runs["divides_below"] == [0.02, 0.08]
+    assert figures == {"divides_above": 1, "divides_below": 1, "divides_max_load": 1, "divides_next_stage": 1}
+
+
+def test_every_trial_runs_both_transitions_above_the_floor(tmp_path, monkeypatch):
+    # 1.05 x 0.28 ns = 0.294 ns, just above the 0.293 ns floor
+    runs, _ = trial_slews(tmp_path, monkeypatch, 0.28)
+    assert runs["divides_max"] == [0.02, 0.08]
+    assert runs["divides_next"] == [0.02, 0.08]
+
+
+def test_a_trial_below_every_floor_fails(tmp_path, monkeypatch):
+    with pytest.raises(crosscheck.CrossError, match="below the search floor"):
+        trial_slews(tmp_path, monkeypatch, 0.07)

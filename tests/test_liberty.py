@@ -212,6 +212,7 @@ def test_read_figures_back(tmp_path):
         "clk_rise_capacitance_ff": 1.5,
         "clk_fall_capacitance_ff": 1.4,
         "min_period_ns": clock["min_period_ns"],
+        "max_capacitance_pf": {pin: cell["outputs"][pin]["max_capacitance_pf"] for pin in ("Q", "Q_N")},
         "min_pulse_high_ns": clock["min_pulse_width_high_ns"][0],
         "min_pulse_low_ns": clock["min_pulse_width_low_ns"][0],
         "clk_fall_pj": clock["internal_energy_pj"]["fall"][0],

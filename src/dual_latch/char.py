@@ -131,10 +131,12 @@ def reset_lines(plan, source):
     return [source, f"vrst rsts {pin.lower()} 0"]
 
 
-def bench(plan, netlist, corner, source, header=None, start=None, reset=None):
+def bench(plan, netlist, corner, source, header=None, start=None, reset=None, loads=None):
     """A testbench of one cell; header replaces the models, temperature and vdd when given.
 
-    A cell with a clear input has it held inactive, or driven by reset.
+    A cell with a clear input has it held inactive, or driven by reset. Each output
+    carries the parameter load, or its own load in pF from loads, where None leaves
+    it open.
     """
     ports = " ".join(port.lower() for port in plan.ports)
     if header is None:
@@ -147,7 +149,12 @@ def bench(plan, netlist, corner, source, header=None, start=None, reset=None):
               "vvdd vdd 0 {vdd}", "vvss vss 0 0", source,
               "vclk clks clk 0", *reset_lines(plan, reset or "brst rsts 0 v={vdd}"),
               f"xdut {ports} {plan.name}"]
-    lines += [f"cload_{pin.lower()} {pin.lower()} 0 {{load}}" for pin in plan.outputs]
+    for pin in plan.outputs:
+        net = pin.lower()
+        if loads is None:
+            lines.append(f"cload_{net} {net} 0 {{load}}")
+        elif loads[pin] is not None:
+            lines.append(f"cload_{net} {net} 0 {loads[pin]}p")
     lines += [start or initial_conditions(plan, corner.vdd),
               ".option method=gear reltol=1e-4 abstol=1e-15", ".end"]
     return "\n".join(lines) + "\n"
@@ -261,7 +268,12 @@ def period_search(key, slew, vdd):
                   f"meas tran q{edge} find v(q) at=$&t{edge}"]
         terms.append(f"(q{edge} {'gt' if edge % 2 else 'lt'} {vdd / 2})")
     check.append(f"let ok = {' and '.join(terms)}")
-    return search_lines(key, slew, f"{max(0.08, 2.2 * ramp)}e-9", "2e-9", setup, check)
+    return search_lines(key, slew, f"{period_floor(slew)}e-9", "2e-9", setup, check)
+
+
+def period_floor(slew):
+    """The shortest period in ns that a clock of this transition is searched at."""
+    return max(0.08, 2.2 * slew * RAMP_PER_SLEW)
 
 
 def linear_search_lines(key, tag, low, high, setup, check):

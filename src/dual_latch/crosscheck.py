@@ -10,7 +10,9 @@ import numpy as np
 from . import char, liberty, measure
 
 TOLERANCE = 0.04
-PERIOD_FACTORS = {"divides_above": 1.05, "divides_below": 0.8}
+
+# The toggle benches load Q with the next stage's CLK and this much wire
+NEXT_STAGE_WIRE_PF = 0.002
 
 # Q must swing past these fractions of VDD in each cycle to count as dividing
 SWING_LOW, SWING_HIGH = 0.1, 0.9
@@ -63,12 +65,13 @@ def within(measured, predicted, tolerance=TOLERANCE):
 
 
 def deck(plan, netlist, corner, period_ns, slew_ns, cycles, wave_file, header=None,
-         load_pf=char.LOADS_PF[0]):
-    text = char.bench(plan, netlist, corner, char.PULSES, header).replace(".end\n", "")
+         load_pf=char.LOADS_PF[0], loads=None, extra=()):
+    """A clocked deck of one cell; loads and extra lines as char.bench and next_stage take them."""
+    text = char.bench(plan, netlist, corner, char.PULSES, header, loads=loads).replace(".end\n", "")
     step = char.step_for(slew_ns)
     stop = char.START_NS + cycles * period_ns
     return text + "\n".join([
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        *extra, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"alterparam slew={slew_ns}n", f"alterparam period={period_ns}n",
         f"alterparam load={load_pf}p",
         "reset", f"tran {step}n {stop}n 0 {step}n",
@@ -88,26 +91,53 @@ def simulate(run_dir, name, text):
     return measure.read_wrdata(run_dir / f"{name}.txt", ["v(clk)", "v(q)", "i(vvdd)"])
 
 
-def period_figures(plan, netlist, corner, liberty, run_dir, header=None):
-    """Whether the cell divides at 1.05 and at 0.8 times its Liberty min_period.
+def next_stage(plan):
+    """A second, identical cell clocked by Q with its outputs open, as in the toggle benches."""
+    nets = {"CLK": "q", "VDD": "vdd", "VSS": "vss"}
+    nets.update({pin: "vdd" for pin, direction in plan.directions.items() if direction == "INPUT" and pin != "CLK"})
+    nets.update({pin: f"next_{pin.lower()}" for pin in plan.outputs})
+    return [f"xnext {' '.join(nets[port] for port in plan.ports)} {plan.name}"]
 
-    min_period is the worst over the transitions that char searches, so the cell
-    counts as dividing at 0.8 times only if it divides at each of them."""
+
+def period_setups(plan, liberty_path):
+    """Each period trial: its clock period as a share of min_period, its loads, extra lines and transitions.
+
+    min_period is the worst over the transitions that char searches, so a trial
+    that must divide is run at each of them, and the one that must not divides
+    only if it divides at each. A trial that must divide leaves out a transition
+    below the floor of its search, where the clock is mostly ramp."""
+    figures = liberty_figures(liberty_path, plan.name)
+    light = {pin: char.LOADS_PF[0] for pin in plan.outputs}
+    heavy = figures["max_capacitance_pf"]
+    both = char.SLEWS_NS[:char.PERIOD_SLEWS]
+    return figures["min_period_ns"], {
+        "divides_above": (1.05, light, [], both[:1]),
+        "divides_below": (0.8, light, [], both),
+        "divides_max_load": (1.05, heavy, [], both),
+        "divides_next_stage": (1.05, {"Q": NEXT_STAGE_WIRE_PF, "Q_N": None}, next_stage(plan), both),
+    }
+
+
+def period_figures(plan, netlist, corner, liberty_path, run_dir, header=None):
+    """Whether the cell divides in each period trial (1) or not (0)."""
     run_dir = Path(run_dir)
     char.copy_spiceinit(run_dir)
-    min_period = liberty_figures(liberty, plan.name)["min_period_ns"]
-    trials = {"divides_above": [char.SLEWS_NS[0]], "divides_below": char.SLEWS_NS[:char.PERIOD_SLEWS]}
+    min_period, setups = period_setups(plan, liberty_path)
     figures = {}
-    for name, factor in PERIOD_FACTORS.items():
+    for name, (factor, loads, extra, slews) in setups.items():
         period = min_period * factor
         results = []
-        for index, slew in enumerate(trials[name]):
+        if factor > 1:
+            slews = [slew for slew in slews if period >= char.period_floor(slew)]
+        for index, slew in enumerate(slews):
             run = name if index == 0 else f"{name}_{index}"
-            text = deck(plan, netlist, corner, period, slew, 24, f"{run}.txt", header)
+            text = deck(plan, netlist, corner, period, slew, 24, f"{run}.txt", header, loads=loads, extra=extra)
             waves = simulate(run_dir, run, text)
             start = (char.START_NS + 8 * period) * 1e-9
             results.append(divides_by_two(waves["time"], waves["v(clk)"], waves["v(q)"],
                                           corner.vdd, start, waves["time"][-1]))
+        if not results:
+            raise CrossError(f"{name}: {period:.3f} ns is below the search floor at every transition")
         figures[name] = int(all(results))
     return figures
 

@@ -437,6 +437,7 @@ def read_figures(path, cell):
         "clk_rise_capacitance_ff": one(r"rise_capacitance : " + value, pin_clk) * 1e3,
         "clk_fall_capacitance_ff": one(r"fall_capacitance : " + value, pin_clk) * 1e3,
         "min_period_ns": one(r"min_period : " + value, pin_clk),
+        "max_capacitance_pf": {name: one(r"max_capacitance : " + value, pin(name)) for name in ("Q", "Q_N")},
         "min_pulse_high_ns": first("rise_constraint", pin_clk),
         "min_pulse_low_ns": first("fall_constraint", pin_clk),
         "clk_fall_pj": first("fall_power", pin_clk),
