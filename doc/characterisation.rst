@@ -56,6 +56,33 @@ pJ and leakage in pW.
    * - Output load, on Q and on Q_N at once
      - 0.001, 0.005, 0.015, 0.03, 0.06 pF
 
+Each output's ``max_capacitance`` is the largest load at which the cell divides at
+its ``min_period``, and ``min_period`` is searched with that load on each output at
+once. The tables run past it to 60 fF, and their entries there hold for single
+edges, not for a clock at ``min_period``.
+
+.. list-table:: Largest output loads (``max_capacitance``)
+   :header-rows: 1
+
+   * - Cell
+     - Q
+     - Q_N
+     - Why
+   * - DIV2S_X1, DIV2SR_X1
+     - 8 fF
+     - 1 fF
+     - Q and Q_N lie inside the divide loop. 8 fF takes the next stage's CLK pin
+       (4.9 fF) and a short route. Q_N feeds the first latch and takes a pin stub
+       only; take a complement from an inverter on Q.
+   * - DIV2T_X1
+     - 15 fF
+     - 15 fF
+     - The loop ends inside the cell, and a load slows only the outputs' own swing.
+
+With these loads the period benches find that each cell divides at 1.05 times its
+``min_period``, with 1 fF on each output, with the largest loads, and with the
+toggle benches' load (next section).
+
 CLK is an ideal straight ramp whose 20% to 80% time is the index, so the full
 ramp lasts 1/0.6 times as long. This is the driver waveform that signoff's arcs
 check uses by default.
@@ -96,8 +123,9 @@ How each figure is measured
        floor itself where every step passes, which then bounds the limit from above. A pulse shorter than
        its ramp is a triangle with the same 50% points.
    * - Minimum period (``min_period`` of CLK)
-     - Continuous toggling at 50% duty cycle, with the same 6-step geometric bisection
-       between 2.2 times the ramp and 2 ns. A period passes when Q alternates on the
+     - Continuous toggling at 50% duty cycle, with each output's ``max_capacitance``
+       on it, by the same 6-step geometric bisection between 2.2 times the ramp
+       (at least 0.08 ns) and 2 ns. A period passes when Q alternates on the
        samples taken before rising edges 7 to 11. The Liberty holds the worst of the
        periods found at CLK transitions of 0.02 and 0.08 ns. A search that passes at
        its floor is left out, since it bounds the ramp and not the cell. At slower
@@ -231,19 +259,46 @@ energy of the CLK pin, so the project checks both with a second simulation of th
 extracted cell, read from a saved waveform:
 
 - The benches ``period_div2s_x1``, ``period_div2sr_x1`` and ``period_div2t_x1``
-  (benches/period.py) run inside ``signoff run`` at each corner. Each cell must
-  divide by two at a CLK transition of 0.02 ns, at 1.05 times the ``min_period`` of
-  the committed Liberty (rows CELL_min_period_holds). It divides when Q rises once
-  for every two CLK rises over the last 16 clock cycles, at a steady spacing, and
-  swings below 10% and above 90% of VDD in each of its cycles. At 0.8 times
-  ``min_period`` it must fail to divide at one of the transitions that the search
-  used, 0.02 or 0.08 ns (rows CELL_min_period_tight), since ``min_period`` is the
-  worst of the two. RESET_B is held high. The rows are the project's own, in
-  signoff/dual-latch.toml. Without the swing test, DIV2T_X1 counted as dividing at
-  0.8 times its typical ``min_period``, where its Q swings only between about 0.5
-  and 1.2 V, and at the slow corner its ``min_period`` comes from the 0.08 ns
-  search while it still divides at 0.8 times that period with a 0.02 ns
-  transition (``signoff run`` of commit 73ba624).
+  (benches/period.py) run inside ``signoff run`` at each corner, with RESET_B
+  held high. A cell divides when Q rises once for every two CLK rises over the
+  last 16 clock cycles, at a steady spacing, and swings below 10% and above 90% of
+  VDD in each of its cycles. The rows are the project's own, in
+  signoff/dual-latch.toml:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row
+       - Clock period
+       - Loads
+       - CLK transitions
+       - Must
+     * - CELL_min_period_holds
+       - 1.05 x ``min_period``
+       - 1 fF on Q and on Q_N
+       - 0.02 ns
+       - divide
+     * - CELL_min_period_holds_max_load
+       - 1.05 x ``min_period``
+       - ``max_capacitance`` on Q and on Q_N
+       - 0.02 and 0.08 ns
+       - divide at each
+     * - CELL_min_period_holds_next_stage
+       - 1.05 x ``min_period``
+       - the CLK of an identical cell and 2 fF on Q, Q_N open
+       - 0.02 and 0.08 ns
+       - divide at each
+     * - CELL_min_period_tight
+       - 0.8 x ``min_period``
+       - ``max_capacitance`` on Q and on Q_N
+       - 0.02 and 0.08 ns
+       - fail to divide at one
+
+  A trial that must divide leaves out a transition whose search floor (2.2 times
+  its ramp) lies above the trial's period, since such a clock is mostly ramp; at
+  typ, DIV2T_X1's trials run at 0.02 ns only. Without the swing test, DIV2T_X1
+  counted as dividing at 0.8 times its typical ``min_period``, where its Q swings
+  only between about 0.5 and 1.2 V.
 - ``python -m dual_latch.crosscheck`` (run by ``make test``) compares the VDD energy
   per output cycle with the sum that the Liberty gives at the sharpest CLK
   transition and the bench's load: both rising-edge energies of Q, twice the CLK
@@ -261,7 +316,9 @@ Results
 
 The committed Liberty was written by ``dl char`` at commit 0af3b02 on this machine,
 and the CI run of that commit rebuilt it equal (signoff's rebuilt check). The
-figures below are read from it. The energy lines come from ``python -m
+figures below are read from it, except ``min_period``, which ``dl char`` wrote again
+with the largest loads on the tree of the commit that set them; nothing else in
+the Liberty changed then. The energy lines come from ``python -m
 dual_latch.crosscheck typ slow`` in that CI run.
 
 .. list-table:: DIV2S_X1
@@ -273,9 +330,9 @@ dual_latch.crosscheck typ slow`` in that CI run.
    * - CLK capacitance (rise, fall)
      - 4.90 fF, 4.83 fF
      - 4.85 fF, 4.80 fF
-   * - min_period
-     - 0.331 ns
-     - 0.551 ns
+   * - min_period, with the largest loads
+     - 0.384 ns
+     - 0.659 ns
    * - Minimum pulse width high, low at 0.02 ns transition
      - 0.060 ns, 0.126 ns
      - 0.091 ns, 0.225 ns
@@ -302,9 +359,9 @@ Liberty equal those above. The energy cross-check is not run for DIV2SR_X1.
    * - CLK capacitance (rise, fall)
      - 4.73 fF, 4.69 fF
      - 4.68 fF, 4.65 fF
-   * - min_period
-     - 0.341 ns
-     - 0.568 ns
+   * - min_period, with the largest loads
+     - 0.396 ns
+     - 0.659 ns
    * - Minimum pulse width of CLK high, low at 0.02 ns transition
      - 0.083 ns, 0.126 ns
      - 0.126 ns, 0.225 ns
@@ -338,9 +395,9 @@ DIV2T_X1.
    * - CLK capacitance (rise, fall)
      - 3.75 fF, 3.95 fF
      - 3.68 fF, 3.85 fF
-   * - min_period
-     - 0.162 ns
-     - 0.341 ns
+   * - min_period, with the largest loads
+     - 0.198 ns
+     - 0.373 ns
    * - Minimum pulse width of CLK high, low at 0.02 ns transition
      - 0.055 ns, 0.043 ns
      - 0.077 ns, 0.060 ns

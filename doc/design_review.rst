@@ -218,6 +218,11 @@ Findings of later work
        coupling by 0.07 fF at most, and no drawing without it was found.
      - The rows div2s_x1_energy_* of every ``signoff run``. The rest of the coupling
        stays in the drawing, as doc/cells.rst says.
+   * - 25
+     - min_period was searched with 1 fF loads; at 60 fF the cells stopped dividing.
+     - high
+     - Search at each output's max_capacitance, lowered to 8 and 1 fF (static) and 15 fF.
+     - Rows CELL_min_period_holds_max_load and _next_stage.
 
 Second review of the plan
 -------------------------

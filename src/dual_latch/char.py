@@ -257,10 +257,8 @@ def width_search(key, slew, vdd):
 
 
 def period_search(key, slew, vdd):
-    """Shortest CLK period at which Q alternates over edges 6 to 10."""
-    ramp = slew * RAMP_PER_SLEW
-    setup = [f"alterparam slew={slew}n", f"alterparam load={LOADS_PF[0]}p",
-             f"alterparam t1={START_NS}n", "alterparam period=$&mid"]
+    """Shortest CLK period at which Q alternates over edges 6 to 10, in the bench with each output's max_load."""
+    setup = [f"alterparam slew={slew}n", f"alterparam t1={START_NS}n", "alterparam period=$&mid"]
     check = [f"let tstop = {START_NS}e-9+12*mid", f"tran {step_for(slew)}n $&tstop 0 {step_for(slew)}n"]
     terms = []
     for edge in range(6, 11):
@@ -380,6 +378,14 @@ def control_script(cells, corner):
     return "\n".join(lines) + "\n"
 
 
+def max_loads(plan):
+    """Each output's largest load in pF, at which min_period is searched and which Liberty gives as max_capacitance."""
+    missing = [pin for pin in plan.outputs if pin not in plan.max_load]
+    if missing:
+        raise CharError(f"{plan.name} names no max_load for {', '.join(missing)}")
+    return {pin: plan.max_load[pin] for pin in plan.outputs}
+
+
 def copy_spiceinit(run_dir):
     init = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if not init.is_file():
@@ -398,7 +404,8 @@ def write_run(cells, corner, run_dir, extracted):
     for plan in cells:
         netlist = (extracted / f"{plan.name}.spice").resolve()
         (run_dir / f"bench_{plan.name}_edges.cir").write_text(bench(plan, netlist, corner, EDGES))
-        (run_dir / f"bench_{plan.name}_period.cir").write_text(bench(plan, netlist, corner, PULSES))
+        (run_dir / f"bench_{plan.name}_period.cir").write_text(
+            bench(plan, netlist, corner, PULSES, loads=max_loads(plan)))
         for k, (when, nodes) in enumerate(plan.leakage_states.items()):
             levels = {pin: corner.vdd if high else 0 for pin, high in state_levels(plan, when).items()}
             reset = f"brst rsts 0 v={levels[clear_pin(plan)]}" if plan.clear else None
@@ -670,7 +677,7 @@ def cell_data(plan, run_dir, results, corner):
     outputs = {}
     for pin, function in plan.functions.items():
         outputs[pin] = {
-            "function": function, "max_capacitance_pf": LOADS_PF[-1],
+            "function": function, "max_capacitance_pf": max_loads(plan)[pin],
             "arcs": [{"related_pin": "CLK", "timing_type": "rising_edge",
                       **{f"{kind}_ns": tables[(pin, kind)] for kind in
                          ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}],

@@ -112,7 +112,7 @@ def period_setups(plan, liberty_path):
     both = char.SLEWS_NS[:char.PERIOD_SLEWS]
     return figures["min_period_ns"], {
         "divides_above": (1.05, light, [], both[:1]),
-        "divides_below": (0.8, light, [], both),
+        "divides_below": (0.8, heavy, [], both),
         "divides_max_load": (1.05, heavy, [], both),
         "divides_next_stage": (1.05, {"Q": NEXT_STAGE_WIRE_PF, "Q_N": None}, next_stage(plan), both),
     }

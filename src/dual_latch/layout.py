@@ -64,6 +64,7 @@ class Plan:
     leakage_states: dict = field(default_factory=dict)
     clear: str = ""
     quiescent: str = ""
+    max_load: dict = field(default_factory=dict)
 
     @property
     def width(self):

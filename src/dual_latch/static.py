@@ -232,12 +232,18 @@ LEAKAGE_STATES = {
 }
 
 
+# Largest load in pF on each output at which min_period holds. Q and Q_N lie
+# inside the divide loop: 8 fF on Q takes the next stage's CLK (4.9 fF) and a
+# short route, and Q_N, the feedback into the first latch, takes a pin stub only.
+MAX_LOAD = {"Q": 0.008, "Q_N": 0.001}
+
+
 def div2s_x1_plan():
     return Plan("DIV2S_X1", 9, DEVICES, {"CLK": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT"},
                 ports=["CLK", "Q", "Q_N", "VDD", "VSS"], draw=draw_div2s_x1,
                 start={"S": "vdd", "Q": "0", "Q_N": "vdd", "M": "vdd", "MB": "0"},
                 functions={"Q": "IQ", "Q_N": "IQN"}, next_state="IQN",
-                leakage_states=LEAKAGE_STATES)
+                leakage_states=LEAKAGE_STATES, max_load=MAX_LOAD)
 
 
 # DIV2SR_X1 holds the clock inverter at the left end of the lower row, where it
@@ -405,4 +411,4 @@ def div2sr_x1_plan():
                 ports=["CLK", "RESET_B", "Q", "Q_N", "VDD", "VSS"], draw=draw_div2sr_x1,
                 start={"S": "vdd", "Q": "0", "Q_N": "vdd", "M": "vdd", "MB": "0"},
                 functions={"Q": "IQ", "Q_N": "IQN"}, next_state="IQN",
-                leakage_states=LEAKAGE_STATES_RESET, clear="!RESET_B")
+                leakage_states=LEAKAGE_STATES_RESET, clear="!RESET_B", max_load=MAX_LOAD)

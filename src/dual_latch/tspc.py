@@ -199,9 +199,14 @@ LEAKAGE_STATES = {
 }
 
 
+# Largest load in pF on each output at which min_period holds; the outputs are
+# buffered, and a load slows only their own swing.
+MAX_LOAD = {"Q": 0.015, "Q_N": 0.015}
+
+
 def div2t_x1_plan():
     return Plan("DIV2T_X1", SITES, DEVICES, {"CLK": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT"},
                 ports=["CLK", "Q", "Q_N", "VDD", "VSS"], draw=draw_div2t_x1,
                 start={"X": "vdd", "A": "0", "B": "vdd", "Q": "0", "Q_N": "vdd"},
                 functions={"Q": "IQ", "Q_N": "IQN"}, next_state="IQN",
-                leakage_states=LEAKAGE_STATES, quiescent="!CLK&!Q&Q_N")
+                leakage_states=LEAKAGE_STATES, quiescent="!CLK&!Q&Q_N", max_load=MAX_LOAD)

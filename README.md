@@ -27,7 +27,9 @@ the plan that is not built yet.
 In DIV2S_X1 the first latch is transparent while CLK is low and the second while CLK
 is high. Each latch is a transmission gate into an inverter, held by a clocked
 inverter while its gate is shut. Q is the second latch's inverter output, and a
-separate inverter makes Q_N, which feeds the first latch. The cell is 9 sites wide
+separate inverter makes Q_N, which feeds the first latch. Both outputs lie inside
+the divide loop, so the Liberty allows 8 fF on Q (the next stage's CLK and a short
+route) and 1 fF on Q_N; take a complement from an inverter on Q. The cell is 9 sites wide
 (4.32 um by 7.56 um) and has 20 transistors, drawn with shared diffusion, every
 transistor against the well edge, each latch in one row and Metal2 only across the
 rows (doc/cells.rst). The schematic is cells/DIV2S_X1.spice.
@@ -105,7 +107,9 @@ the CLK pin of an identical stage plus 2 fF. tog_div2s_x1 measures, beside DIV2S
 on their own supplies, the kit's sg13g2_dfrbp_1 wired as a toggle under the same
 drive and load and in the anchor setup (an ideal 20 ps clock and 2 fF). signoff
 judges the kit flop's rows and the ratios of each cell to the kit from the same run.
-The schematic figures come from `make schematic` of the same tree.
+The schematic figures come from `make schematic` of the same tree. The rows of
+min_period and of the largest loads come from the Liberty that `dl char` wrote for
+the commit that lowered max_capacitance, in which nothing else changed.
 
 | Figure | DIV2S_X1 | DIV2SR_X1 | DIV2T_X1 | sg13g2_dfrbp_1 |
 |---|---|---|---|---|
@@ -119,7 +123,8 @@ The schematic figures come from `make schematic` of the same tree.
 | the same on the schematic, tt and ss | 27.1 and 21.6 fJ | 31.5 and 25.2 fJ | 33.3 and 26.2 fJ | |
 | lowest clock rate, tt and ss | static | static | 4.5 kHz and 31.5 kHz | static |
 | CLK capacitance rising and falling, typ (Liberty) | 4.9 and 4.8 fF | 4.7 and 4.7 fF | 3.8 and 4.0 fF | 3.0 and 2.5 fF (kit Liberty) |
-| min_period, typ and slow (Liberty) | 0.331 and 0.551 ns | 0.341 and 0.567 ns | 0.162 and 0.341 ns | |
+| min_period, typ and slow (Liberty, with the largest loads below) | 0.384 and 0.659 ns | 0.396 and 0.659 ns | 0.198 and 0.373 ns | |
+| largest load on Q and on Q_N (Liberty max_capacitance) | 8 and 1 fF | 8 and 1 fF | 15 and 15 fF | 300 fF each (kit Liberty) |
 
 Against the kit flop, signoff's ratio goals in the same run are:
 
