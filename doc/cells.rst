@@ -685,6 +685,10 @@ cell has no clock inverter, so CLK drives four gates and no inner clock net. It
 is dynamic and keeps its state only while CLK runs above its lowest rate. It has
 no reset and powers up in either state, and its Verilog model and Liberty take
 state 0. ``dl sheet DIV2T_X1`` prints its datasheet.
+The cells are verified at the tt and ss corners of the Liberty files only. With
+fast transistors at 125 C, DIV2T_X1 fails to divide when the CLK transition
+approaches the Liberty's max_transition (0.64 ns), so drive its CLK with sharp
+edges there.
 
 .. list-table:: Ports
    :header-rows: 1

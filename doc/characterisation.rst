@@ -27,6 +27,8 @@ writes one Liberty per corner and one Verilog model per cell:
      - wcs
      - build/lib/dual_latch_slow_1p08V_125C.lib
 
+The cells are verified at these two corners only.
+
 Run it as ``dl char --corner typ --corner slow`` (both corners are the default).
 It starts one ngspice process per corner, each with one thread and its own run
 folder under build/char/, and the two corners run side by side. Each process loads

@@ -223,6 +223,11 @@ Findings of later work
      - high
      - Search at each output's max_capacitance, lowered to 8 and 1 fF (static) and 15 fF.
      - Rows CELL_min_period_holds_max_load and _next_stage.
+   * - 26
+     - Fast silicon at 125 C: DIV2T_X1 stops dividing at a 0.64 ns CLK transition.
+     - medium
+     - Documents state that the cells are verified at tt and ss only.
+     - Not repaired; outside the corners required.
 
 Second review of the plan
 -------------------------

@@ -38,6 +38,9 @@ DIV2T_X1 is dynamic. While CLK is held low or high its inner nodes float, so it 
 its state only for a limited time and has a lowest clock rate, which a Liberty file
 cannot express. doc/cells.rst gives it at both corners, and `dl sheet DIV2T_X1`
 shows the specification's row for it at ss.
+The cells are verified at the tt and ss corners of the Liberty files only. With fast
+transistors at 125 C, DIV2T_X1 fails to divide when the CLK transition approaches
+the Liberty's max_transition (0.64 ns), so drive its CLK with sharp edges there.
 
 ## What you need
 
