@@ -234,8 +234,8 @@ corner, and the constraints therefore use 2.5 ns.
 
 After the flow, ``block/min_period.tcl`` times the routed block at the slow corner
 with OpenSTA's ``report_check_types -min_period`` and fails if a clock pin runs
-faster than the ``min_period`` of its Liberty. In ``make block`` on the tree of the
-commit that searched ``min_period`` with the largest loads, ``u_stage0/CLK``
+faster than the ``min_period`` of its Liberty. In ``make block`` on the tree of
+commit f2463f9, ``u_stage0/CLK``
 (DIV2T_X1) had 2.5 ns against 0.37 ns, a slack of 2.13 ns, and the flow found no
 output over its ``max_capacitance``. ``make block`` then runs
 the same check with ``tests/cases/fbdiv_fast.sdc``, whose 0.33 ns clock is too fast

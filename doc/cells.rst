@@ -22,10 +22,10 @@ Liberty take state 0. ``dl sheet DIV2S_X1`` prints its datasheet.
      - Clock. Q changes after each rising edge.
    * - Q
      - output
-     - CLK divided by 2
+     - CLK divided by 2; max_capacitance 8 fF
    * - Q_N
      - output
-     - Complement of Q, also the feedback to the first latch
+     - Complement of Q, also the feedback to the first latch; max_capacitance 1 fF
    * - VDD, VSS
      - supply
      - VSS on the outer rails, VDD on the middle rail
@@ -399,10 +399,10 @@ RESET_B rose at least the recovery time before it (doc/characterisation.rst).
      - Asynchronous clear, active low
    * - Q
      - output
-     - CLK divided by 2, low during reset
+     - CLK divided by 2, low during reset; max_capacitance 8 fF
    * - Q_N
      - output
-     - Complement of Q, also the feedback to the first latch
+     - Complement of Q, also the feedback to the first latch; max_capacitance 1 fF
    * - VDD, VSS
      - supply
      - VSS on the outer rails, VDD on the middle rail
@@ -701,10 +701,10 @@ edges there.
      - Clock. Q changes after each rising edge.
    * - Q
      - output
-     - CLK divided by 2, the inverse of X
+     - CLK divided by 2, the inverse of X; max_capacitance 15 fF
    * - Q_N
      - output
-     - Complement of Q
+     - Complement of Q; max_capacitance 15 fF
    * - VDD, VSS
      - supply
      - VSS on the outer rails, VDD on the middle rail

@@ -81,9 +81,15 @@ edges, not for a clock at ``min_period``.
      - 15 fF
      - The loop ends inside the cell, and a load slows only the outputs' own swing.
 
-With these loads the period benches find that each cell divides at 1.05 times its
+In a ``signoff run`` on the tree of commit f2463f9 the period benches found that
+each cell divides at 1.05 times its
 ``min_period``, with 1 fF on each output, with the largest loads, and with the
-toggle benches' load (next section).
+toggle benches' load (section Cross-check of the figures that signoff does not
+simulate). A probe outside ``signoff run``, on the
+tree of commit 4244504, tried lighter and unequal loads at 1.05 times
+``min_period`` at both corners: none, 0.5 to 8 fF on Q and none to 1 fF on Q_N for
+DIV2S_X1 and DIV2SR_X1 at 0.02 and 0.08 ns transitions, and none to 15 fF on
+either output of DIV2T_X1 at 0.02 ns. Each of the 66 runs divided.
 
 CLK is an ideal straight ramp whose 20% to 80% time is the index, so the full
 ramp lasts 1/0.6 times as long. This is the driver waveform that signoff's arcs
@@ -319,7 +325,7 @@ Results
 The committed Liberty was written by ``dl char`` at commit 0af3b02 on this machine,
 and the CI run of that commit rebuilt it equal (signoff's rebuilt check). The
 figures below are read from it, except ``min_period``, which ``dl char`` wrote again
-with the largest loads on the tree of the commit that set them; nothing else in
+with the largest loads on the tree of commit f2463f9; nothing else in
 the Liberty changed then. The energy lines come from ``python -m
 dual_latch.crosscheck typ slow`` in that CI run.
 

@@ -112,7 +112,7 @@ drive and load and in the anchor setup (an ideal 20 ps clock and 2 fF). signoff
 judges the kit flop's rows and the ratios of each cell to the kit from the same run.
 The schematic figures come from `make schematic` of the same tree. The rows of
 min_period and of the largest loads come from the Liberty that `dl char` wrote for
-the commit that lowered max_capacitance, in which nothing else changed.
+commit f2463f9, which lowered max_capacitance and changed nothing else in it.
 
 | Figure | DIV2S_X1 | DIV2SR_X1 | DIV2T_X1 | sg13g2_dfrbp_1 |
 |---|---|---|---|---|
