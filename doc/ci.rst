@@ -16,6 +16,10 @@ signoff/pending.
    * - Machine
      - Wall time
      - Commit
+   * - this machine, 8 cores, three cells characterised, DIV23_X1 drawn, the chain
+       bench
+     - 23 min 8 s
+     - 924cf78
    * - this machine under ``taskset -c 0,1`` (2 cores), three cells
      - 14 min 39 s
      - c973ddf
@@ -29,8 +33,10 @@ signoff/pending.
      - 13 min 31 s
      - ede1bc3
 
-Other simulations ran on the machine's other cores during all four runs and were
-not all kept off the pinned cores, so the times are upper bounds. ``make test``
+Other simulations ran on the machine's other cores during the four older runs and
+were not all kept off the pinned cores, so their times are upper bounds; the run of
+924cf78 had the machine to itself, and in it ``dl char`` took 422 s and ``signoff
+run`` 683 s. ``make test``
 prints the time of each step as it ends. In the 2-core run of c973ddf, with
 DIV2S_X1, DIV2SR_X1 and DIV2T_X1, they were:
 
