@@ -1,8 +1,11 @@
 """Cells that dl char characterises"""
 
+import dataclasses
+
 import pytest
 
 from dual_latch import char
+from dual_latch.generate import plan_for
 
 
 def test_char_leaves_out_a_cell_without_output_functions():
@@ -21,18 +24,12 @@ def test_every_characterised_cell_names_a_max_load_for_each_output():
 
 
 def test_a_cell_without_a_max_load_fails():
-    import dataclasses
-
-    from dual_latch.generate import plan_for
-
     plan = dataclasses.replace(plan_for("DIV2S_X1"), max_load={"Q": 0.008})
     with pytest.raises(char.CharError, match="DIV2S_X1 names no max_load for Q_N"):
         char.max_loads(plan)
 
 
 def test_the_period_bench_loads_each_output_with_its_max_load(tmp_path):
-    from dual_latch.generate import plan_for
-
     plan = plan_for("DIV2S_X1")
     text = char.bench(plan, tmp_path / "DIV2S_X1.spice", char.CORNERS["typ"], char.PULSES,
                       loads=char.max_loads(plan))
@@ -42,8 +39,6 @@ def test_the_period_bench_loads_each_output_with_its_max_load(tmp_path):
 
 
 def test_an_open_output_gets_no_capacitor(tmp_path):
-    from dual_latch.generate import plan_for
-
     plan = plan_for("DIV2S_X1")
     text = char.bench(plan, tmp_path / "DIV2S_X1.spice", char.CORNERS["typ"], char.PULSES,
                       loads={"Q": 0.002, "Q_N": None})

@@ -244,12 +244,29 @@ def test_liberty_figures_max_capacitance_of_each_output(tmp_path, loads):
     assert figures["max_capacitance_pf"] == pytest.approx(loads)
 
 
-def test_liberty_figures_missing_max_capacitance(tmp_path):
+@pytest.mark.parametrize("missing", ["max_capacitance : 0.008;", "max_capacitance : 0.001;"])
+def test_liberty_figures_missing_max_capacitance(tmp_path, missing):
+    # Q's group comes first: without the pin bound, Q would read Q_N's value
     path = written_library(tmp_path, {"Q": 0.008, "Q_N": 0.001})
     text = path.read_text()
-    path.write_text(text.replace("max_capacitance : 0.001;", ""))
+    path.write_text(text.replace(missing, ""))
     with pytest.raises(crosscheck.CrossError, match="max_capacitance"):
         crosscheck.liberty_figures(path)
+
+
+def test_liberty_figures_take_nothing_from_the_next_cell(tmp_path):
+    data = json.loads((CASES / "char_typ.json").read_text())
+    second = json.loads(json.dumps(data["cells"][0]))
+    second["name"] = "DIV2S_X2"
+    data["cells"].append(second)
+    path = liberty.write(tmp_path / "typ.lib", data)
+    text = path.read_text()
+    split = text.index("cell (DIV2S_X2)")
+    first, rest = text[:split], text[split:]
+    assert "min_period" in first and "min_period" in rest
+    path.write_text(first.replace("min_period", "max_period") + rest)
+    with pytest.raises(crosscheck.CrossError, match="min_period"):
+        crosscheck.liberty_figures(path, "DIV2S_X1")
 
 
 def test_next_stage_is_clocked_by_q_with_its_clear_high():
@@ -280,7 +297,7 @@ def trial_slews(tmp_path, monkeypatch, min_period):
     monkeypatch.setattr(char, "copy_spiceinit", lambda run_dir: None)
 
     def fake_simulate(run_dir, name, text):
-        runs.setdefault(name.split("_")[0] + "_" + name.split("_")[1], []).append(
+        runs.setdefault(name.rstrip("_0123456789"), []).append(
             float(text.split("alterparam slew=")[1].split("n")[0]))
         return {"time": np.array([0.0, 1.0]), "v(clk)": None, "v(q)": None}
 
@@ -293,8 +310,8 @@ def trial_slews(tmp_path, monkeypatch, min_period):
 def test_a_trial_that_must_divide_leaves_out_a_transition_below_its_floor(tmp_path, monkeypatch):
     # 1.05 x 0.2 ns is below the 0.293 ns floor of the 0.08 ns search, and 0.8 x 0.2 ns above 0.08 ns
     runs, figures = trial_slews(tmp_path, monkeypatch, 0.2)
-    assert runs["divides_max"] == [0.02]
-    assert runs["divides_next"] == [0.02]
+    assert runs["divides_max_load"] == [0.02]
+    assert runs["divides_next_stage"] == [0.02]
     assert runs["divides_below"] == [0.02, 0.08]
     assert figures == {"divides_above": 1, "divides_below": 1, "divides_max_load": 1, "divides_next_stage": 1}
 
@@ -302,8 +319,8 @@ def test_a_trial_that_must_divide_leaves_out_a_transition_below_its_floor(tmp_pa
 def test_every_trial_runs_both_transitions_above_the_floor(tmp_path, monkeypatch):
     # 1.05 x 0.28 ns = 0.294 ns, just above the 0.293 ns floor
     runs, _ = trial_slews(tmp_path, monkeypatch, 0.28)
-    assert runs["divides_max"] == [0.02, 0.08]
-    assert runs["divides_next"] == [0.02, 0.08]
+    assert runs["divides_max_load"] == [0.02, 0.08]
+    assert runs["divides_next_stage"] == [0.02, 0.08]
 
 
 def test_a_trial_below_every_floor_fails(tmp_path, monkeypatch):

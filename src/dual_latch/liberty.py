@@ -392,13 +392,18 @@ def read_figures(path, cell):
     start = text.find(f"cell ({cell})")
     if start < 0:
         raise ReadError(f"{path} has no cell {cell}")
-    body = text[start:]
+    # Read each figure inside its own cell and pin, so that a missing one is not
+    # taken from the group that follows
+    end = text.find("\n  cell (", start + 1)
+    body = text[start:end if end >= 0 else len(text)]
     value = r"([-+0-9.eE]+)"
 
     def pin(name):
         if f"pin ({name})" not in body:
             raise ReadError(f"{path}: {cell} has no pin {name}")
-        return body[body.index(f"pin ({name})"):]
+        begin = body.index(f"pin ({name})")
+        following = body.find("pin (", begin + 1)
+        return body[begin:following if following >= 0 else len(body)]
 
     def one(pattern, where):
         match = re.search(pattern, where, re.S)
