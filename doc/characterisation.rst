@@ -58,9 +58,8 @@ pJ and leakage in pW.
    * - Output load, on Q and on Q_N at once
      - 0.001, 0.005, 0.015, 0.03, 0.06 pF
 
-Each output's ``max_capacitance`` is the largest load at which the cell divides at
-its ``min_period``, and ``min_period`` is searched with that load on each output at
-once. The tables run past it to 60 fF, and their entries there hold for single
+``min_period`` is searched with each output's ``max_capacitance`` on it, both
+outputs at once, so the Liberty states a period that holds up to those loads. The tables run past it to 60 fF, and their entries there hold for single
 edges, not for a clock at ``min_period``.
 
 .. list-table:: Largest output loads (``max_capacitance``)
@@ -304,7 +303,7 @@ extracted cell, read from a saved waveform:
 
   A trial that must divide leaves out a transition whose search floor (2.2 times
   its ramp) lies above the trial's period, since such a clock is mostly ramp; at
-  typ, DIV2T_X1's trials run at 0.02 ns only. Without the swing test, DIV2T_X1
+  typ, DIV2T_X1's trials at 1.05 times ``min_period`` run at 0.02 ns only. Without the swing test, DIV2T_X1
   counted as dividing at 0.8 times its typical ``min_period``, where its Q swings
   only between about 0.5 and 1.2 V.
 - ``python -m dual_latch.crosscheck`` (run by ``make test``) compares the VDD energy
